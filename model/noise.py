@@ -1,0 +1,66 @@
+# ==============================================================================
+# noise.py : in-band input noise of the first integrator
+# ==============================================================================
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+OSR = 256
+BAND = (1.0, 500.0)
+
+
+def band_power(freq, density, f_low=BAND[0], f_high=BAND[1]):
+    """Integral of density^2 (V^2/Hz) from f_low to f_high.
+
+    The density is taken as a power law between points, which is exact for
+    1/f and white segments and needs no fine grid.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise ValueError("frequency and density must be equal 1-D arrays")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(np.diff(freq) > 0)):
+        raise ValueError("density must be finite and positive on rising frequencies")
+    if f_low < freq[0] or f_high > freq[-1]:
+        raise ValueError(f"band {f_low}-{f_high} Hz lies outside the data")
+
+    log_f, log_p = np.log(freq), np.log(density ** 2)
+    edges = np.concatenate([[f_low], freq[(freq > f_low) & (freq < f_high)], [f_high]])
+    levels = np.exp(np.interp(np.log(edges), log_f, log_p))
+    total = 0.0
+    for f1, f2, p1, p2 in zip(edges[:-1], edges[1:], levels[:-1], levels[1:]):
+        slope = np.log(p2 / p1) / np.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += p1 * f1 * np.log(f2 / f1)
+        else:
+            total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
+
+
+def sampled_white(white_density, tau, osr=OSR):
+    """In-band power of white OTA noise sampled by a one-pole loop: S / (4 tau OSR)."""
+    if white_density <= 0 or tau <= 0:
+        raise ValueError("white density and tau must be positive")
+    return white_density ** 2 / (4 * tau * osr)
+
+
+def ktc(cs, temp_c, osr=OSR):
+    """Differential kT/C of the sampling capacitor per side in band: 4kT / (Cs OSR)."""
+    if cs <= 0:
+        raise ValueError("capacitance must be positive")
+    return 4 * BOLTZMANN * (temp_c + 273.15) / (cs * osr)
+
+
+def input_noise(freq, density, white_density, tau, cs, temp_c, osr=OSR):
+    """Total in-band input noise in V rms and its parts in V^2.
+
+    density is ota1's noise at its own input. Low-frequency noise reaches the
+    modulator input with unity gain, because the top plate of Cs1 is reset
+    every cycle, so it is integrated over the band as it is.
+    """
+    parts = {
+        "ota_band": band_power(freq, density),
+        "ota_sampled_white": sampled_white(white_density, tau, osr),
+        "ktc": ktc(cs, temp_c, osr),
+    }
+    return float(np.sqrt(sum(parts.values()))), parts

@@ -1,0 +1,97 @@
+# ==============================================================================
+# test_decoder.py : triangular decoder and state-corrected level
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model import decoder, loop
+
+
+def test_window_shape():
+    weights = decoder.triangular_window(128)
+    assert weights.size == 128
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[0] == pytest.approx(1 / 4160)
+    assert weights[63] == weights[64] == pytest.approx(64 / 4160)
+    assert np.allclose(weights, weights[::-1])
+
+
+def test_constant_streams():
+    assert decoder.decode(np.ones(192)) == pytest.approx(1.0)
+    assert decoder.decode(-np.ones(192)) == pytest.approx(-1.0)
+
+
+def test_window_is_triangular_not_flat():
+    # ones in the first quarter of the window weigh 528/4160, a flat window would give 1/4
+    bits = -np.ones(192)
+    bits[64:96] = 1
+    assert decoder.decode(bits) == pytest.approx(2 * 528 / 4160 - 1)
+
+
+def test_settling_cycles_are_skipped():
+    bits = np.concatenate([np.ones(64), -np.ones(128)])
+    assert decoder.decode(bits) == pytest.approx(-1.0)
+    assert decoder.decode(bits, start=0) == pytest.approx(2 * 0.5 - 1)
+
+
+def test_ideal_loop_decodes_dc():
+    for level in (-0.7, 0.0, 0.5, 0.7):
+        bits, _, _ = loop.run(level, cycles=192)
+        assert decoder.decode(bits) == pytest.approx(level, abs=0.01)
+
+
+def test_sweep_near_half_scale_every_start():
+    """Decoder error for 0.494 to 0.506 FS, every window start, stays within 0.2% FS."""
+    worst = 0.0
+    for level in np.linspace(0.494, 0.506, 61):
+        bits, _, _ = loop.run(level, cycles=448)
+        for start in range(64, 448 - 128 + 1):
+            worst = max(worst, abs(decoder.decode(bits, start=start) - level))
+    assert worst <= 0.002
+    assert worst > 0.0005
+
+
+@pytest.mark.parametrize("level", [0.5, -0.3])
+def test_state_corrected_is_exact_from_any_start(level):
+    first = loop.run(level, cycles=192)
+    second = loop.run(level, cycles=192, x1=0.3, x2=-0.4)
+    values = [decoder.state_corrected(bits, x1) for bits, x1, _ in (first, second)]
+    assert values[0] == pytest.approx(level, abs=1e-12)
+    assert abs(values[0] - values[1]) < 1e-4
+
+
+def test_state_corrected_ignores_the_bitstream():
+    # y stuck at +1 with u = 0.5: x1 falls 0.125 per cycle and the level still reads 0.5
+    bits = np.ones(192)
+    x1 = -0.125 * np.arange(193)
+    assert decoder.decode(bits) == pytest.approx(1.0)
+    assert decoder.state_corrected(bits, x1) == pytest.approx(0.5)
+
+
+def test_state_corrected_sign_and_scale():
+    bits = np.ones(192)
+    x1 = np.zeros(193)
+    x1[64 + 128:] = 3.2
+    # mean 1 plus 3.2 / (0.25 x 128) = 1.1
+    assert decoder.state_corrected(bits, x1) == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("bits", [np.zeros(192), np.full(192, 2.0), np.ones((2, 192))])
+def test_garbled_bits_fail(bits):
+    with pytest.raises(ValueError):
+        decoder.decode(bits)
+
+
+def test_short_record_fails():
+    with pytest.raises(ValueError):
+        decoder.decode(np.ones(191))
+    with pytest.raises(ValueError):
+        decoder.state_corrected(np.ones(192), np.zeros(192))
+
+
+def test_non_finite_state_fails():
+    x1 = np.zeros(193)
+    x1[100] = np.nan
+    with pytest.raises(ValueError):
+        decoder.state_corrected(np.ones(192), x1)
