@@ -45,3 +45,25 @@ def state_corrected(bits, x1, start=SETTLE_CYCLES, length=WINDOW_CYCLES, a1=A1):
         raise ValueError("x1 holds a non-finite value")
     change = x1[start + length] - x1[start]
     return float(bits[start:start + length].mean() + change / (a1 * length))
+
+
+def decode_record(path, supply, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
+    """Decoded level and state-corrected level of a bench record.
+
+    The record holds dout and the differential x1 (volts), as the dc bench writes it.
+    """
+    from model import waveform
+
+    time, (dout, x1_volts) = waveform.read_wrdata(path, 2)
+    bits = waveform.sample_bits(time, dout, supply, cycles)
+    # dout of cycle n is y[n]; x1 is read as the cycle starts, before y[n] acts
+    x1 = waveform.sample_states(time, x1_volts, cycles, phase=0.25)
+    return decode(bits), bits, x1
+
+
+def worst_error(levels, decoded):
+    """Largest absolute error between decoded and applied levels."""
+    levels, decoded = np.asarray(levels, float), np.asarray(decoded, float)
+    if levels.shape != decoded.shape or levels.size == 0 or not np.all(np.isfinite(decoded)):
+        raise ValueError("one finite decoded level is needed for every applied level")
+    return float(np.max(np.abs(decoded - levels)))

@@ -64,3 +64,27 @@ def input_noise(freq, density, white_density, tau, cs, temp_c, osr=OSR):
         "ktc": ktc(cs, temp_c, osr),
     }
     return float(np.sqrt(sum(parts.values()))), parts
+
+
+def white_and_tau(freq, density, band=(100e3, 300e3)):
+    """White level of a low-passed density and the time constant of its pole.
+
+    The white level is the lowest density in `band`, which must lie above the
+    flicker corner and below the loop bandwidth. The pole is where the density
+    first falls to 1/sqrt(2) of that level above the band.
+    """
+    freq, density = np.asarray(freq, float), np.asarray(density, float)
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if not inside.any():
+        raise ValueError("no points in the white band")
+    white = float(density[inside].min())
+    above = np.flatnonzero((freq > band[1]) & (density <= white / np.sqrt(2)))
+    if not above.size:
+        raise ValueError("the density never falls 3 dB below its white level")
+    k = above[0]
+    # log interpolation between the last point above and the first below
+    f1, f2 = freq[k - 1], freq[k]
+    d1, d2 = np.log(density[k - 1]), np.log(density[k])
+    target = np.log(white / np.sqrt(2))
+    pole = float(np.exp(np.log(f1) + (target - d1) / (d2 - d1) * np.log(f2 / f1)))
+    return white, 1 / (2 * np.pi * pole)

@@ -95,3 +95,17 @@ def test_non_finite_state_fails():
     x1[100] = np.nan
     with pytest.raises(ValueError):
         decoder.state_corrected(np.ones(192), x1)
+
+
+def test_worst_error_in_both_orders():
+    levels = [-0.7, 0.0, 0.7]
+    assert decoder.worst_error(levels, [-0.69, 0.002, 0.71]) == pytest.approx(0.01)
+    assert decoder.worst_error(levels, [-0.71, 0.002, 0.69]) == pytest.approx(0.01)
+    assert decoder.worst_error(levels, [-0.7, -0.02, 0.705]) == pytest.approx(0.02)
+    assert decoder.worst_error(levels[::-1], [0.705, -0.02, -0.7]) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("decoded", [[0.1, 0.2], [], [0.0, float("nan"), 0.7]])
+def test_worst_error_needs_every_level(decoded):
+    with pytest.raises(ValueError):
+        decoder.worst_error([-0.7, 0.0, 0.7], decoded)

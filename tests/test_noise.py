@@ -65,3 +65,20 @@ def test_bad_scalars_fail():
         noise.sampled_white(10e-9, 0)
     with pytest.raises(ValueError):
         noise.ktc(-1e-12, 27)
+
+
+def test_white_and_tau_of_a_one_pole_density():
+    freq = np.logspace(0, 8, 161)
+    pole = 2e6
+    shaped = np.sqrt(FLICKER / freq + WHITE ** 2) / np.sqrt(1 + (freq / pole) ** 2)
+    white, tau = noise.white_and_tau(freq, shaped)
+    assert white == pytest.approx(WHITE, rel=0.01)
+    assert tau == pytest.approx(1 / (2 * np.pi * pole), rel=0.02)
+
+
+def test_white_and_tau_need_a_pole():
+    freq = np.logspace(0, 8, 161)
+    with pytest.raises(ValueError):
+        noise.white_and_tau(freq, np.full(freq.size, WHITE))
+    with pytest.raises(ValueError):
+        noise.white_and_tau(freq[:50], np.full(50, WHITE))

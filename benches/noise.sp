@@ -1,0 +1,76 @@
+* noise: first integrator in phase 2, noise at ota1's input
+* ==============================================================================
+* noise.sp : .noise of integrator1 with its switches in phase 2
+* ==============================================================================
+* This is an estimate from .noise: ngspice has no periodic noise analysis.
+* The post script refers the output noise to ota1's own input, integrates it
+* over 1 to 500 Hz and adds the sampled white noise and kT/C.
+
+.param vcm_dc = 0.9
+.include $ROOT/spice/integrator1.sp
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+vsupply   supply   0        {vdd}
+rsupply   supply   vdd      1
+vcm_src   vcm_s    0        {vcm_dc}
+rcm       vcm_s    vcm      100
+ccm       vcm      0        100n
+vrefp_src vrefp_s  0        {vcm_dc + vref/2}
+rrefp     vrefp_s  vrefp    100
+crefp     vrefp    0        100n
+vrefn_src vrefn_s  0        {vcm_dc - vref/2}
+rrefn     vrefn_s  vrefn    100
+crefn     vrefn    0        100n
+vinp_src  inp_s    0        {vcm_dc}
+rinp      inp_s    inp      1k
+vinn_src  inn_s    0        {vcm_dc}
+rinn      inn_s    inn      1k
+
+* phase 2 with y = +1, reset open
+vhigh     high     0        {vdd}
+xbias     vdd 0 vbp vbpc vbnc vbn vcmi                         bias
+xint1     vdd 0 inp inn vrefp vrefn vcm vcmi x1p x1n
++         0 high 0 high high 0 high 0 high 0 0 high
++         0 high vbp vbpc vbnc vbn                             integrator1
+
+* ------------------------------------------------------------------------------
+* DC paths for the floating nodes
+* ------------------------------------------------------------------------------
+* The summing nodes and cmc only see capacitors. A 1 TH inductor from a
+* sensing source sets each one's DC level without loading it: it is a short at
+* DC, noiseless, and 6 Tohm at 1 Hz against 20 Gohm of Ci1.
+bsum_p    dsum_p   0        v = v(x1p) - v(vcm) + v(vcmi)
+lsum_p    dsum_p   xint1.sum_p   1e12
+bsum_n    dsum_n   0        v = v(x1n) - v(vcm) + v(vcmi)
+lsum_n    dsum_n   xint1.sum_n   1e12
+bcmc      dcmc     0        v = (v(x1p) + v(x1n))/2 - v(vcm) + v(vbn)
+lcmc      dcmc     xint1.cmc     1e12
+
+* ------------------------------------------------------------------------------
+* Cs1 of this corner, measured on a copy of its four units
+* ------------------------------------------------------------------------------
+vcs_src   cs_top   0        dc 0 ac 1
+xcs1      cs_top   0        sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
+xcs2      cs_top   0        sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
+xcs3      cs_top   0        sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
+xcs4      cs_top   0        sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
+
+.control
+op
+
+ac dec 10 1k 10k
+let cs_current = i(vcs_src)
+let cs1 = abs(cs_current[0]) / (2 * pi * real(frequency[0]))
+
+echo "cs1_f $&cs1" > params.txt
+let cs1_pf = cs1 * 1e12
+echo "cs1_pf = $&cs1_pf"
+
+* output noise, referred later to ota1's input by the feedback factor
+noise v(x1p, x1n) vcs_src dec 20 0.5 100meg
+setplot noise1
+wrdata output_noise.txt onoise_spectrum
+.endc
+.end

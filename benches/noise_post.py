@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# noise_post.py : in-band input noise from the noise bench
+# ==============================================================================
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from model import noise, waveform  # noqa: E402
+
+# feedback factor Ci1 / (Ci1 + Cs1) of 16 and 4 units; leaving out the input
+# capacitance of ota1 makes it a little high, so the figure errs high
+FEEDBACK = 16 / 20
+
+work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+freq, (output_density,) = waveform.read_wrdata(work / "output_noise.txt", 1)
+params = dict(line.split() for line in (work / "params.txt").read_text().splitlines() if line.strip())
+cs1 = float(params["cs1_f"])
+
+density = FEEDBACK * output_density
+white_density, tau = noise.white_and_tau(freq, density)
+
+total, parts = noise.input_noise(freq, density, white_density, tau, cs1,
+                                 float(os.environ["SIGNOFF_TEMP"]))
+print(f"input_uvrms = {total * 1e6:.3f}")
+for name, power in parts.items():
+    print(f"{name}_uvrms = {np.sqrt(power) * 1e6:.3f}")
+print(f"white_nv = {white_density * 1e9:.2f}")
+print(f"tau_ns = {tau * 1e9:.1f}")

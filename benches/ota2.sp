@@ -1,0 +1,252 @@
+* ota2 in integrator2, loop gain in both phases
+* ==============================================================================
+* ota2.sp : ota2 gain and loop stability in integrator2
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+vsup   vsx    0      {vdd}
+rsup   vsx    vdd    1
+vcmx   vcmx   0      0.9
+rcm    vcmx   vcm    100
+ccm    vcm    0      100n
+vrpx   vrpx   0      {0.9+vref/2}
+rrp    vrpx   vrefp  100
+crp    vrefp  0      100n
+vrnx   vrnx   0      {0.9-vref/2}
+rrn    vrnx   vrefn  100
+crn    vrefn  0      100n
+
+* Bias
+xbias  vdd 0 vbp vbpc vbnc vbn vcmi bias
+
+* ------------------------------------------------------------------------------
+* Static phases (set per phase in the control block)
+* ------------------------------------------------------------------------------
+vp1    ph1    0      0
+vp1b   ph1b   0      0
+vp1d   ph1d   0      0
+vp1db  ph1db  0      0
+vp2    ph2    0      0
+vp2b   ph2b   0      0
+vp2d   ph2d   0      0
+vp2db  ph2db  0      0
+vdp    dp     0      0
+vdpb   dpb    0      0
+vdn    dn     0      0
+vdnb   dnb    0      0
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+xota   vdd 0 gip gin outp outn cmcg vbp vbpc vbnc ota2
+xcmfb  vdd 0 outp outn cmcs vcm vbn ph1 ph1b ph2 ph2b cmfb
+
+* Loop injection (Middlebrook): a series voltage and a shunt current at each
+* break, run one after the other. The loops stay closed at DC.
+vinjp  gin    sump   dc 0 ac 0
+iinjp  0      sump   dc 0 ac 0
+vinjn  gip    sumn   dc 0 ac 0 180
+iinjn  0      sumn   dc 0 ac 0 180
+vinjc  cmcg   cmcs   dc 0 ac 0
+iinjc  0      cmcs   dc 0 ac 0
+
+* The summing nodes and cmc have no DC path. Each 100 Mohm resistor carries
+* the charge state of its capacitor (vcm - vcmi across Ci2, vcm - vbn across
+* the sense capacitor) from a sensing source, so the outputs are not loaded
+* and the off switches' leakage at 125 C moves the operating point by mV.
+* Both paths act only below a few kHz, far under the loop crossover.
+bqp    qp     0      v = v(outp) - v(vcm) + v(vcmi)
+vswp   qp     qp2    0
+rqp    qp2    sump   1e8
+bqn    qn     0      v = v(outn) - v(vcm) + v(vcmi)
+vswn   qn     qn2    0
+rqn    qn2    sumn   1e8
+bcq    cq     0      v = (v(outp) + v(outn))/2 - v(vcm) + v(vbn)
+rcq    cq     cmcs   1e8
+
+* ------------------------------------------------------------------------------
+* Integrator2, positive side (Cs2a and Cs2b to inn, Ci2 from inn to outp)
+* ------------------------------------------------------------------------------
+xs2ap  ap tp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xs2bp  bp tp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xi2p1  sump outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xi2p2  sump outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xi2p3  sump outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xi2p4  sump outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xsw1p  vdd 0 ap   x1p   ph1d ph1db tgate
+xsw2p  vdd 0 ap   vrefp dp   dpb   tgate
+xsw3p  vdd 0 ap   vrefn dn   dnb   tgate
+xsw4p  vdd 0 bp   x1p   ph1d ph1db tgate
+xsw5p  vdd 0 bp   vcm   ph2d ph2db tgate
+xsw6p  vdd 0 tp   vcmi  ph1  ph1b  tgate
+xsw7p  vdd 0 tp   sump  ph2  ph2b  tgate
+xrs1p  vdd 0 sump vcmi  0    vdd   tgate
+xrs2p  vdd 0 outp vcm   0    vdd   tgate
+
+* ------------------------------------------------------------------------------
+* Integrator2, negative side (Cs2a and Cs2b to inp, Ci2 from inp to outn)
+* ------------------------------------------------------------------------------
+xs2an  an tn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xs2bn  bn tn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xi2n1  sumn outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xi2n2  sumn outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xi2n3  sumn outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xi2n4  sumn outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xsw1n  vdd 0 an   x1n   ph1d ph1db tgate
+xsw2n  vdd 0 an   vrefn dp   dpb   tgate
+xsw3n  vdd 0 an   vrefp dn   dnb   tgate
+xsw4n  vdd 0 bn   x1n   ph1d ph1db tgate
+xsw5n  vdd 0 bn   vcm   ph2d ph2db tgate
+xsw6n  vdd 0 tn   vcmi  ph1  ph1b  tgate
+xsw7n  vdd 0 tn   sumn  ph2  ph2b  tgate
+xrs1n  vdd 0 sumn vcmi  0    vdd   tgate
+xrs2n  vdd 0 outn vcm   0    vdd   tgate
+
+* x1 stands at vcm, since it reaches only Cs2's bottom plates and neither loop
+rx1p   vcm    x1p    1k
+rx1n   vcm    x1n    1k
+
+* Estimated loads: wires, and the comparator's input pair
+cwsp   sump   0      0.1p
+cwsn   sumn   0      0.1p
+cwop   outp   0      0.1p
+cwon   outn   0      0.1p
+ccmpp  outp   0      20f
+ccmpn  outn   0      20f
+
+.control
+let vs = @vsup[dc]
+let gnd = 0
+
+* ------------------------------------------------------------------------------
+* Phase 2: integrating, Cs2a on vrefp/vrefn (y = +1), Cs2b on vcm
+* ------------------------------------------------------------------------------
+alter vp1b  = vs
+alter vp1db = vs
+alter vp2   = vs
+alter vp2d  = vs
+alter vdp   = vs
+alter vdnb  = vs
+
+* differential loop
+alter vinjp acmag = 1
+alter vinjn acmag = 1
+ac dec 20 1 1e9
+let tv = -v(sump)/v(gin)
+let ad = (v(outp)-v(outn))/(v(gip)-v(gin))
+let admag = mag(ad)
+meas ac a1 find admag at=1
+meas ac fgbw when admag=1 fall=1
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac dec 20 1 1e9
+let ti = -1/i(vinjp) - 1
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=1
+meas ac phc find tph at=fc
+let gain_db = 20*log10(ac1.a1)
+let gbw_mhz = ac1.fgbw/1e6
+let pm_deg = 180 + phc
+let loop_mhz = fc/1e6
+set gain_db = $&gain_db
+set gbw_mhz = $&gbw_mhz
+set pm_deg = $&pm_deg
+set loop_mhz = $&loop_mhz
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+
+* common-mode loop
+alter vinjc acmag = 1
+ac dec 20 1 1e9
+let tv = -v(cmcs)/v(cmcg)
+alter vinjc acmag = 0
+alter iinjc acmag = 1
+ac dec 20 1 1e9
+let ti = -1/i(vinjc) - 1
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=1
+meas ac phc find tph at=fc
+let cm_pm_deg = 180 + phc
+let cm_loop_mhz = fc/1e6
+set cm_pm_deg = $&cm_pm_deg
+set cm_loop_mhz = $&cm_loop_mhz
+alter iinjc acmag = 0
+
+* ------------------------------------------------------------------------------
+* Phase 1: holding, Cs2 off the summing nodes, comparator load only
+* ------------------------------------------------------------------------------
+alter vp1   = vs
+alter vp1b  = gnd
+alter vp1d  = vs
+alter vp1db = gnd
+alter vp2   = gnd
+alter vp2b  = vs
+alter vp2d  = gnd
+alter vp2db = vs
+alter vdp   = gnd
+alter vdpb  = vs
+alter vdn   = gnd
+alter vdnb  = vs
+
+alter vinjp acmag = 1
+alter vinjn acmag = 1
+ac dec 20 1 1e9
+let tv = -v(sump)/v(gin)
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac dec 20 1 1e9
+let ti = -1/i(vinjp) - 1
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=1
+meas ac phc find tph at=fc
+let pm_phase1_deg = 180 + phc
+let loop_phase1_mhz = fc/1e6
+set pm_phase1_deg = $&pm_phase1_deg
+set loop_phase1_mhz = $&loop_phase1_mhz
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+
+alter vinjc acmag = 1
+ac dec 20 1 1e9
+let tv = -v(cmcs)/v(cmcg)
+alter vinjc acmag = 0
+alter iinjc acmag = 1
+ac dec 20 1 1e9
+let ti = -1/i(vinjc) - 1
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=1
+meas ac phc find tph at=fc
+let cm_pm_phase1_deg = 180 + phc
+let cm_loop_phase1_mhz = fc/1e6
+set cm_pm_phase1_deg = $&cm_pm_phase1_deg
+set cm_loop_phase1_mhz = $&cm_loop_phase1_mhz
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+echo "gain_db = $gain_db"
+echo "pm_deg = $pm_deg"
+echo "cm_pm_deg = $cm_pm_deg"
+echo "pm_phase1_deg = $pm_phase1_deg"
+echo "cm_pm_phase1_deg = $cm_pm_phase1_deg"
+echo "gbw_mhz = $gbw_mhz"
+echo "loop_mhz = $loop_mhz"
+echo "loop_phase1_mhz = $loop_phase1_mhz"
+echo "cm_loop_mhz = $cm_loop_mhz"
+echo "cm_loop_phase1_mhz = $cm_loop_phase1_mhz"
+.endc
+.end
