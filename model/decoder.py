@@ -7,6 +7,7 @@ import numpy as np
 SETTLE_CYCLES = 64
 WINDOW_CYCLES = 128
 A1 = 0.25
+FULL_SCALE = 0.9
 
 
 def _as_bits(bits):
@@ -47,17 +48,32 @@ def state_corrected(bits, x1, start=SETTLE_CYCLES, length=WINDOW_CYCLES, a1=A1):
     return float(bits[start:start + length].mean() + change / (a1 * length))
 
 
-def decode_record(path, supply, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
-    """Decoded level and state-corrected level of a bench record.
+RELEASE_CYCLES = 8
 
-    The record holds dout and the differential x1 (volts), as the dc bench writes it.
+
+def decode_record(path, supply, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
+    """Decoded level, bits and x1 (FS) of a whole-circuit bench record.
+
+    The record holds dout, the differential x1, int_rst and the comparator's y,
+    as the benches write them. A record in which the integrators are reset again
+    after their release, or in which dout is not the decision y of its cycle,
+    is no conversion and fails.
     """
     from model import waveform
 
-    time, (dout, x1_volts) = waveform.read_wrdata(path, 2)
+    time, (dout, x1_volts, reset, decision) = waveform.read_wrdata(path, 4)
+    after = time > RELEASE_CYCLES * waveform.CLOCK_PERIOD
+    if np.any(reset[after] > supply / 2):
+        raise ValueError(f"int_rst asserted at {time[after][reset[after] > supply / 2][0]:.3e} s")
     bits = waveform.sample_bits(time, dout, supply, cycles)
+    # y is set as phase 1 starts and holds through phase 2
+    decisions = waveform.sample_bits(time, decision, supply, cycles, phase=0.75)
+    # dout is held low by rst_n for the first cycles
+    wrong = RELEASE_CYCLES + np.flatnonzero(bits[RELEASE_CYCLES:] != decisions[RELEASE_CYCLES:])
+    if wrong.size:
+        raise ValueError(f"dout differs from y in {wrong.size} cycles, first {wrong[0]}")
     # dout of cycle n is y[n]; x1 is read as the cycle starts, before y[n] acts
-    x1 = waveform.sample_states(time, x1_volts, cycles, phase=0.25)
+    x1 = waveform.sample_states(time, x1_volts, cycles, phase=0.25) / FULL_SCALE
     return decode(bits), bits, x1
 
 

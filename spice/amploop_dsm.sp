@@ -27,7 +27,10 @@ xcmp    vdd vss x2p x2n p1 y yb                                   comparator
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
-xctl    vdd vss clk rst_n y dout int_rst int_rstb                 dsm_ctrl
+* The bench clock has 2 ns edges, beyond the 1.5 ns input transition of the
+* kit's flip-flops, so the logic takes its clock through a buffer.
+xclkbuf clk vss vss vdd vdd clk_logic                             sky130_fd_sc_hd__clkbuf_2
+xctl    vdd vss clk_logic rst_n y dout int_rst int_rstb           dsm_ctrl
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

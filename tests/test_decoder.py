@@ -109,3 +109,49 @@ def test_worst_error_in_both_orders():
 def test_worst_error_needs_every_level(decoded):
     with pytest.raises(ValueError):
         decoder.worst_error([-0.7, 0.0, 0.7], decoded)
+
+
+def write_bench_record(path, bits, x1, reset_pulse=None, flipped_cycle=None, supply=1.8):
+    # dout steps at each falling clock edge; x1 steps in each phase 2
+    period = 1 / 256e3
+    time, dout, x1_volts, reset, decision = [], [], [], [], []
+    for n, bit in enumerate(bits):
+        for phase in (0.0, 0.49, 0.51, 0.99):
+            instant = (n + phase) * period
+            level = bits[n - 1] if phase < 0.5 and n else bit
+            time.append(instant)
+            dout.append(supply if level > 0 else 0.0)
+            x1_volts.append(0.9 * (x1[n] if phase < 0.5 else x1[n + 1]))
+            pulsed = reset_pulse is not None and reset_pulse[0] <= instant <= reset_pulse[1]
+            reset.append(supply if n < 6 or pulsed else 0.0)
+            decided = -bit if n == flipped_cycle else bit
+            decision.append(supply if decided > 0 else 0.0)
+    time.append(len(bits) * period + 1e-6)
+    dout.append(dout[-1])
+    x1_volts.append(x1_volts[-1])
+    reset.append(0.0)
+    decision.append(decision[-1])
+    np.savetxt(path, np.column_stack([time, dout, time, x1_volts, time, reset, time, decision]))
+
+
+def test_bench_record_decodes(tmp_path):
+    bits, x1, _ = loop.run(0.5, cycles=193)
+    write_bench_record(tmp_path / "bits.txt", bits, x1)
+    level, read_bits, read_x1 = decoder.decode_record(tmp_path / "bits.txt", 1.8)
+    assert np.array_equal(read_bits, bits[:192])
+    assert read_x1 == pytest.approx(x1[:193])
+    assert level == pytest.approx(decoder.decode(bits[:192]))
+
+
+def test_bench_record_with_a_late_reset_fails(tmp_path):
+    bits, x1, _ = loop.run(0.5, cycles=193)
+    write_bench_record(tmp_path / "bits.txt", bits, x1, reset_pulse=(76e-6, 82e-6))
+    with pytest.raises(ValueError):
+        decoder.decode_record(tmp_path / "bits.txt", 1.8)
+
+
+def test_bench_record_with_dout_not_y_fails(tmp_path):
+    bits, x1, _ = loop.run(0.5, cycles=193)
+    write_bench_record(tmp_path / "bits.txt", bits, x1, flipped_cycle=100)
+    with pytest.raises(ValueError):
+        decoder.decode_record(tmp_path / "bits.txt", 1.8)

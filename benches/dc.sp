@@ -1,0 +1,25 @@
+* dc: modulator at +0.5 FS, decoded level and power
+* ==============================================================================
+* dc.sp : decoded level at +0.5 FS and total power
+* ==============================================================================
+
+.param level = 0.5
+.include $ROOT/benches/modulator_drive.inc
+
+* KLU takes a third off each step of this circuit. The 100 ns ceiling holds
+* between edges only, where the OTAs settle under the step control anyway.
+.option klu
+
+.control
+save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.int_rst) v(xdut.y) i(vsupply) v(supply)
+tran 20n 752u 0 100n
+
+* power over the decoding window, cycles 64 to 192
+let supply_power = -i(vsupply) * v(supply)
+meas tran power_w avg supply_power from=250u to=750u
+let power_uw = power_w * 1e6
+echo "power_uw = $&power_uw"
+
+wrdata bits.txt v(dout) v(xdut.x1p)-v(xdut.x1n) v(xdut.int_rst) v(xdut.y)
+.endc
+.end

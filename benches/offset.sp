@@ -1,0 +1,18 @@
+* offset: modulator at zero input, mismatch sample
+* ==============================================================================
+* offset.sp : decoded level at zero input
+* ==============================================================================
+
+.param level = 0
+.include $ROOT/benches/modulator_drive.inc
+
+* KLU takes a third off each step of this circuit. The 100 ns ceiling holds
+* between edges only, where the OTAs settle under the step control anyway.
+.option klu
+
+.control
+save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.int_rst) v(xdut.y)
+tran 20n 752u 0 100n
+wrdata bits.txt v(dout) v(xdut.x1p)-v(xdut.x1n) v(xdut.int_rst) v(xdut.y)
+.endc
+.end

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# transfer.py : decoded levels at -0.7, 0 and +0.7 FS, in parallel
+# ==============================================================================
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import decoder  # noqa: E402
+
+LEVELS = (-0.7, 0.0, 0.7)
+
+
+def deck_text(level):
+    source = (ROOT / "benches/dc.sp").read_text()
+    source, count = re.subn(r"^\.param level = .*$", f".param level = {level}", source, flags=re.M)
+    if count != 1:
+        raise SystemExit("benches/dc.sp: no single .param level line")
+    title, body = source.split("\n", 1)
+    header = (f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+              f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n')
+    return f"{title}\n{header}{body.replace('$ROOT', str(ROOT))}"
+
+
+def main():
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    runs = []
+    for level in LEVELS:
+        folder = work / f"level_{level:+.1f}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(deck_text(level))
+        log = open(folder / "run.log", "w")
+        runs.append((level, folder, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                                     stdout=log, stderr=subprocess.STDOUT)))
+
+    decoded = []
+    for level, folder, process in runs:
+        if process.wait() != 0:
+            raise SystemExit(f"ngspice failed at level {level}, see {folder}/run.log")
+        value, _, _ = decoder.decode_record(folder / "bits.txt", supply)
+        print(f"level_{'m' if level < 0 else 'p'}{abs(level) * 10:.0f}_fs = {value:.5f}")
+        decoded.append(value)
+
+    print(f"error_max_pct = {100 * decoder.worst_error(LEVELS, decoded):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,85 @@
+=========================================
+amploopmodulator: design failures
+=========================================
+
+Each design failure met while building the modulator is kept here with its
+cause and its fix. The runs named are the signoff benches of
+``signoff/modulator.toml`` or the block runs noted beside them.
+
+1. Circuits
+===========
+
+1.1 Switch on-resistance at mid-rail, cold
+------------------------------------------
+
+A transmission gate of standard-Vt devices (nfet W/L 1/0.15, pfet 2/0.15)
+measured 297 kohm at 0.9 V at ss, 1.71 V, -40 C, where both devices are
+barely on. The fix was low-Vt devices on both sides (nfet_01v8_lvt 1/0.15,
+pfet_01v8_lvt 2/0.35), which give 10.3 kohm there and 3.9 kohm at tt.
+
+1.2 First OTA flicker noise
+---------------------------
+
+With every device at the bias unit size, ota1's flicker noise was 23 uV over
+1 to 500 Hz at its own input, against 8 uV in the noise budget. The NMOS sinks
+gave 71% of it and the PMOS sources 19%. The sinks became 10 fingers of W/L
+3/15 and the sources 5 fingers of 12/6, each refitted to carry the unit
+current at vbn and vbp. The result is 7.35 uV at tt and 7.77 uV at ff_hot.
+
+1.3 First OTA gain at ff_hot
+----------------------------
+
+With NMOS cascodes at L = 1 um the DC gain at ff_hot was 64.8 dB. Doubling
+their length to 2 um gave 76.7 dB, and 79.2 dB in the final bench.
+
+1.4 Common-mode feedback node with no DC path
+---------------------------------------------
+
+cmc is reached only through capacitors and off switches, so a whole-circuit
+run started with cmc wherever leakage put it, the outputs near a rail, and
+10 to 20 cycles of recovery. A reset switch from cmc to vbn was added in
+both integrators, which closes while the integrator states are cleared.
+
+1.5 Bias cascode voltages
+-------------------------
+
+The first wide-swing cascode generators (a triode device of W/L 1/4) left
+only 0.06 V across the OTA sinks and 0.11 V across the sources. Longer triode
+devices (two nfet 0.42/13 in series, one pfet 0.42/9) give 0.26 to 0.27 V
+at tt. The kit has no nfet_01v8 bin at W = 0.42 um and L = 32 um, hence the
+two devices in series.
+
+1.6 Bias start-up node at ff_hot with high passives
+---------------------------------------------------
+
+With the start-up sink's gate on the core gate, the start node sat at 0.45 V
+at ff_hot with res and cap high, at the switching point of the start-up
+device. Moving that gate to vbn brought the node to 4 mV.
+
+2. Benches and tools
+====================
+
+2.1 DC paths in the OTA benches
+-------------------------------
+
+1 Tohm resistors that were to set the summing nodes and cmc in the ac
+benches were overridden by the leakage of the off switches at 125 C. The
+outputs railed and the gain read 44 dB. The benches now drive those nodes
+from sensing sources through 100 Mohm (ac benches) or a 1 TH inductor (noise
+bench), which set the DC level and act far below the loop bandwidth.
+
+2.2 Loop bandwidth in the noise bench
+-------------------------------------
+
+Taken from the reference input, the closed-loop bandwidth read 16 kHz, which
+is the 100 ohm and 100 nF reference filter. Taken as a ratio of ota1's
+output to input with a probe current, it read the feed-forward through Ci1.
+The time constant is now taken from the pole of the output noise itself,
+which is the loop that shapes the sampled white noise.
+
+2.3 Gate netlist names
+----------------------
+
+Yosys names a tie net ``_0_``. Stripped of its underscores it became SPICE
+node 0, and the synchroniser's input was grounded. The generator now prefixes
+names that do not start with a letter.
