@@ -57,5 +57,9 @@ test: all
 signoff: all
 	signoff run signoff/modulator.toml
 
+# one whole-circuit conversion at +0.5 FS, typical corner
+sim-tt: all
+	signoff sim signoff/modulator.toml dc --corner tt
+
 clean:
 	rm -rf build

@@ -18,4 +18,5 @@ args = parser.parse_args()
 
 record = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "bits.txt"
 level, _, _ = decoder.decode_record(record, float(os.environ["SIGNOFF_VDD"]))
+print(f"level_fs = {level:.5f}")
 print(f"{args.figure} = {100 * (level - args.level):.4f}")

@@ -21,14 +21,16 @@ def deck_text(level):
     source, count = re.subn(r"^\.param level = .*$", f".param level = {level}", source, flags=re.M)
     if count != 1:
         raise SystemExit("benches/dc.sp: no single .param level line")
-    title, body = source.split("\n", 1)
+    _, body = source.split("\n", 1)
     header = (f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
               f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n')
-    return f"{title}\n{header}{body.replace('$ROOT', str(ROOT))}"
+    return f"* transfer: modulator at {level:+.1f} FS\n{header}{body}"
 
 
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    # the decks include the project's files through $ROOT
+    environment = dict(os.environ, ROOT=str(ROOT))
     supply = float(os.environ["SIGNOFF_VDD"])
     runs = []
     for level in LEVELS:
@@ -36,7 +38,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(deck_text(level))
         log = open(folder / "run.log", "w")
-        runs.append((level, folder, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+        runs.append((level, folder, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                                                      stdout=log, stderr=subprocess.STDOUT)))
 
     decoded = []

@@ -56,6 +56,28 @@ With the start-up sink's gate on the core gate, the start node sat at 0.45 V
 at ff_hot with res and cap high, at the switching point of the start-up
 device. Moving that gate to vbn brought the node to 4 mV.
 
+1.7 Clock generator gap and DAC select
+--------------------------------------
+
+Six delay cells in each gap chain gave 2.10 ns at ff_hot, too close to the
+2 ns limit, so each chain has seven (2.43 ns). A nand2_1 driving the DAC
+select nets at ss_cold let dp and dn fall 0.5 ns after p2d and cut the gap;
+nand2_2 fixed it.
+
+1.8 Comparator hysteresis
+-------------------------
+
+With the NAND latch wired straight to the StrongARM outputs, the comparator
+showed 1.5 mV of hysteresis, because the NAND input load follows the held
+state. A kit buf_1 on each latch output removed it.
+
+1.9 Flip-flop clock edge
+------------------------
+
+The bench clock has 2 ns edges, longer than the 1.5 ns input transition that
+the kit's flip-flops are characterised for. The logic now takes its clock
+through a clkbuf_2 at the top level.
+
 2. Benches and tools
 ====================
 
@@ -83,3 +105,34 @@ which is the loop that shapes the sampled white noise.
 Yosys names a tie net ``_0_``. Stripped of its underscores it became SPICE
 node 0, and the synchroniser's input was grounded. The generator now prefixes
 names that do not start with a letter.
+
+2.4 Kit flip-flops in whole-circuit transients
+----------------------------------------------
+
+In the whole-circuit transient the reset synchroniser and the output
+register took a wrong state every 15 to 20 cycles, which reset both
+integrators in the middle of a conversion (decoded level 19% FS low at tt).
+The same cells ran clean on their own. ngspice stepped across each clock edge
+in two or three steps of 0.4 to 0.6 ns, and in such a step a master latch and
+its slave were solved as if both were open. The clock source now carries a
+corner every 0.2 ns along each 2 ns edge, which forces timepoints while the
+flip-flops switch and costs about 7% in run time. Tighter trtol or chgtol
+also cured it at 1.7 to 2.3 times the run time, and damped trapezoidal steps
+(xmu) made it worse. Every whole-circuit record is now checked: int_rst must
+stay low after the release, and dout must equal the comparator's decision in
+every cycle, or the run fails.
+
+2.5 Whole-circuit run time
+--------------------------
+
+The first 192-cycle transient at tt took 7 min 17 s on one thread against a
+budget of 6 minutes. KLU cut each step by a third and a 100 ns ceiling
+between edges removed half of the flat-region steps. The clock edge corners
+of 2.4 added some of it back. The figure of the final run stands in the
+datasheet.
+
+2.6 Whole-circuit record checks
+-------------------------------
+
+The first dout check also compared the cycles held by rst_n, where dout is
+low by design, and failed every run. The check now starts at cycle 8.
