@@ -125,11 +125,11 @@ every cycle, or the run fails.
 2.5 Whole-circuit run time
 --------------------------
 
-The first 192-cycle transient at tt took 7 min 17 s on one thread against a
-budget of 6 minutes. KLU cut each step by a third and a 100 ns ceiling
-between edges removed half of the flat-region steps. The clock edge corners
-of 2.4 added some of it back. The figure of the final run stands in the
-datasheet.
+The first 192-cycle transient at tt took 7 min 17 s on one thread, with
+other simulations running beside it, against a budget of 6 minutes. KLU cut
+each step by a third and a 100 ns ceiling between edges removed half of the
+flat-region steps, and the clock edge corners of 2.4 added a little back. The
+final deck takes 4 min 28 s alone on one thread (README).
 
 2.6 Whole-circuit record checks
 -------------------------------
