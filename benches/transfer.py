@@ -44,6 +44,8 @@ def main():
     decoded = []
     for level, folder, process in runs:
         if process.wait() != 0:
+            for _, _, other in runs:
+                other.kill()
             raise SystemExit(f"ngspice failed at level {level}, see {folder}/run.log")
         value, _, _ = decoder.decode_record(folder / "bits.txt", supply)
         print(f"level_{'m' if level < 0 else 'p'}{abs(level) * 10:.0f}_fs = {value:.5f}")

@@ -4,6 +4,8 @@
 
 import numpy as np
 
+from model import waveform
+
 SETTLE_CYCLES = 64
 WINDOW_CYCLES = 128
 A1 = 0.25
@@ -59,8 +61,6 @@ def decode_record(path, supply, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
     after their release, or in which dout is not the decision y of its cycle,
     is no conversion and fails.
     """
-    from model import waveform
-
     time, (dout, x1_volts, reset, decision) = waveform.read_wrdata(path, 4)
     after = time > RELEASE_CYCLES * waveform.CLOCK_PERIOD
     if np.any(reset[after] > supply / 2):
