@@ -24,7 +24,9 @@ no layout extracted yet) unless it says otherwise. Noise is an estimate from
 2. Blocks
 =========
 
-The blocks and their main sizes are listed in the following table.
+The blocks and their main sizes are listed in the following table. The
+operating figures in it come from block runs made while each block was
+designed, on scratch decks that are not kept.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +244,7 @@ The clkgen bench of the sign-off run gave the gaps and delays of section 3.
 At the crossings outside the sign-off corners the clock generator gave a gap
 of 2.90 ns and a delay of 1.83 ns at ss, 1.71 V, 125 C, 2.89 ns and 1.67 ns at
 ff, 1.71 V, 125 C, and 2.18 ns and 1.31 ns at ff, 1.89 V, -40 C, the smallest
-gap seen (block runs with scratch corners).
+gap seen (clkgen bench runs at scratch corners, not kept).
 
 4.4 Run times
 -------------
@@ -257,9 +259,9 @@ thread (``make sim-tt``).
 
 At the hot corners the bias leaves 0.35 to 0.37 V across the OTA sources and
 sinks, so at the low edge of the output swing (vcm - 0.4 V) the NMOS cascode
-of ota1 keeps about 0.13 V. ota1's gain with the outputs at vcm +/- 0.4 V is
-77.4 dB at tt and 61.2 dB at ff_hot, against the 70 dB that the distortion
-budget asks for (``signoff sim signoff/modulator.toml ota1``, figure
-out_swing_gain_db). In the kit's models the off pfet_01v8_hvt inside
+of ota1 keeps about 0.13 V. ota1's gain with the outputs at vcm +/- 0.4 V
+(figure out_swing_gain_db of the ota1 bench in the sign-off run) is 77.4 dB at
+tt, 78.7 dB at ss_cold and 64.4 dB at ff_hot, against the 70 dB that the
+distortion budget asks for. In the kit's models the off pfet_01v8_hvt inside
 dlygate4sd3_1 leaks about 0.93 uA at ss and 125 C, which adds about 32 uW to
 the supply at that crossing.

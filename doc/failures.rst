@@ -3,8 +3,9 @@ amploopmodulator: design failures
 =========================================
 
 Each design failure met while building the modulator is kept here with its
-cause and its fix. The runs named are the signoff benches of
-``signoff/modulator.toml`` or the block runs noted beside them.
+cause and its fix. Unless a note names a bench of ``signoff/modulator.toml``,
+its figures come from block runs on scratch decks made while the block was
+designed, which are not kept.
 
 1. Circuits
 ===========
