@@ -31,7 +31,8 @@ current at vbn and vbp. The result is 7.35 uV at tt and 7.77 uV at ff_hot.
 ----------------------------
 
 With NMOS cascodes at L = 1 um the DC gain at ff_hot was 64.8 dB. Doubling
-their length to 2 um gave 76.7 dB, and 79.2 dB in the final bench.
+their length to 2 um gave 76.7 dB, and the ota1 bench of the sign-off run
+gives 78.9 dB.
 
 1.4 Common-mode feedback node with no DC path
 ---------------------------------------------
