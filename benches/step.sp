@@ -32,9 +32,9 @@ vinn_src  inn_s    0        {vcm_dc - level*vref/2}
 rinn      inn_s    inn      1k
 vclk_src  clk_s    0        pulse(0 {vdd} 0 2n 2n {period/2 - 2n} {period})
 rclk      clk_s    clk      50
-* reset held for the first cycle, released in its second half
-vrst_src  rst      0        pwl(0 {vdd} {0.75*period} {vdd} {0.75*period + 2n} 0)
-vrstb_src rstb     0        pwl(0 0 {0.75*period} 0 {0.75*period + 2n} {vdd})
+* reset released on the second rising clock edge, as dsm_ctrl releases it
+vrst_src  rst      0        pwl(0 {vdd} {period + 1n} {vdd} {period + 3n} 0)
+vrstb_src rstb     0        pwl(0 0 {period + 1n} 0 {period + 3n} {vdd})
 
 * ------------------------------------------------------------------------------
 * Bias, clocks with y tied high, first integrator with its next stage's load

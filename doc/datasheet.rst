@@ -193,20 +193,19 @@ p2 falls, as given in the following table
      - Summing node at p2 fall (mV)
    * - tt
      - -0.4258
-     - 0.69
-     - 0.037
+     - 0.70
+     - 0.038
    * - ss_cold
-     - -0.4267
+     - -0.4266
      - 1.04
-     - 0.043
+     - 0.045
    * - ff_hot
-     - -0.4901
-     - 0.44
-     - 0.24
+     - -0.4257
+     - 0.45
+     - 0.25
 
-The ideal step is -0.4268 FS. At ff_hot x1 had already moved by 0.057 V
-between the release of the reset and the rise of p2, so its step reads
-larger; the cause is not found yet. The comparison with the model's
+The ideal step is -0.4268 FS. The slow corner takes 1.04 us of the 1.93 us
+phase, close to the 1.05 us estimated in the architecture, section 5. The comparison with the model's
 slew-then-linear law waits for the model.
 
 4.2 Bias start-up on both ramps

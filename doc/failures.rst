@@ -138,3 +138,11 @@ final deck takes 4 min 28 s alone on one thread (README).
 
 The first dout check also compared the cycles held by rst_n, where dout is
 low by design, and failed every run. The check now starts at cycle 8.
+
+2.7 Reset release in the step bench
+-----------------------------------
+
+The first step bench released the integrator reset in the middle of phase 2.
+At ff_hot x1 then moved by 0.057 V before the first integrating phase and
+the step read -0.490 FS. The bench now releases the reset on the rising
+clock edge, as dsm_ctrl does, and the step reads -0.4257 FS there.

@@ -99,15 +99,16 @@ eight benches at a time on eight cores, is given in the following table.
 
 The whole run took 13 minutes. One whole-circuit transient of 192 cycles at tt,
 alone on the machine, took 4 min 28 s on one thread (`make sim-tt`), within
-the 6 minutes that the plan allows.
+the 6 minutes that the architecture, section 5, allows.
 
 ## 5. Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
 prints: the loop model and its SNDR rows, the model-against-transistors
 agreement, the logic bench and flow, the layout of the first integrator, the
-four planted faults, and two of the project's own figures (ota1's gain over
-its swing at ff_hot, and an x1 drift after reset at ff_hot).
+four planted faults, ota1's gain over its swing at ff_hot, and two findings
+of the block runs (comparator resolution in the whole-circuit decks, and the
+leakage of the kit's delay cell at ss and 125 C).
 
 ## 6. Repository
 
