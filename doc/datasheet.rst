@@ -205,8 +205,8 @@ p2 falls, as given in the following table
      - 0.25
 
 The ideal step is -0.4268 FS. The slow corner takes 1.04 us of the 1.93 us
-phase, close to the 1.05 us estimated in the architecture, section 5. The comparison with the model's
-slew-then-linear law waits for the model.
+phase, close to the 1.05 us estimated in the architecture, section 5. The
+comparison with the model's slew-then-linear law waits for the model.
 
 4.2 Bias start-up on both ramps
 -------------------------------

@@ -4,9 +4,8 @@ amploopmodulator: design review
 
 The architecture was reviewed before design by reading and calculation, and
 again later by reading the architecture and the specification. Each failing
-case found is
-listed below with its severity, the fix or the reason for none, and the test
-or run that covers it. No limit of the specification was eased by any fix.
+case found is listed below with its severity, the fix or the reason for
+none, and the test or run that covers it. No limit of the specification was eased by any fix.
 
 1. Findings
 ===========
