@@ -249,7 +249,7 @@ gap seen (clkgen bench runs at scratch corners, not kept).
 -------------
 
 The wall time of each bench in the sign-off run is given in the README. The
-longest was 8.8 min (dc at ss_cold, eight benches at a time). One
+longest was 6.5 min (dc at ss_cold, up to eight benches at a time). One
 whole-circuit transient of 192 cycles at tt took 4 min 28 s alone on one
 thread (``make sim-tt``).
 

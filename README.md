@@ -85,21 +85,23 @@ The project needs `signoff`, the sign-off command installed on this machine
 signed off. It also needs ngspice, xschem, Yosys and the sky130A PDK under
 `$PDK_ROOT`, and Python 3 with NumPy and pytest.
 
-The wall time of each bench in the sign-off run named in section 2, with
-eight benches at a time on eight cores, is given in the following table.
+The wall time of each bench in the sign-off run of `.ci/run` on a fresh clone
+(2026-12-23), with up to eight benches at a time on eight cores, is given in
+the following table. The figures of that run equal those of section 2.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dc (whole circuit, 192 cycles) | 7.5 min | 8.8 min | 8.2 min |
-| transfer (three levels at once) | 7.7 min | | |
-| offset (8 samples at tt) | 4.9 to 8.3 min | | |
-| clkgen | 25 s | 24 s | 24 s |
-| startup | 7 s | 7 s | 8 s |
-| ota1, ota2, noise | 1 s each | 1 s each | 1 s each |
+| dc (whole circuit, 192 cycles) | 5.3 min | 6.5 min | 5.6 min |
+| transfer (three levels at once) | 5.7 min | | |
+| offset (8 samples at tt) | 4.0 to 5.8 min | | |
+| clkgen | 22 s | 21 s | 22 s |
+| startup | 6 s | 6 s | 7 s |
+| ota1, ota2, noise | 1 s or less each | 1 s or less each | 1 s or less each |
 
-The whole run took 13 minutes. One whole-circuit transient of 192 cycles at tt,
-alone on the machine, took 4 min 28 s on one thread (`make sim-tt`), within
-the 6 minutes that the architecture, section 5, allows.
+The sign-off step took 10 minutes and the whole of `.ci/run` about 12. One
+whole-circuit transient of 192 cycles at tt, alone on the machine, took
+4 min 28 s on one thread (`make sim-tt`), within the 6 minutes that the
+architecture, section 5, allows.
 
 ## 5. Open items
 
