@@ -3,39 +3,15 @@
 * ==============================================================================
 * The caller sets .param level, the differential input in FS.
 
-.param period  = 3.90625u
-.param vcm_dc  = 0.9
-
 .include $ROOT/spice/integrator1.sp
 .include $ROOT/spice/integrator2.sp
 .include $ROOT/spice/amploop_dsm.sp
 .include $ROOT/build/rtl/dsm_ctrl.spice
 
 * ------------------------------------------------------------------------------
-* Supply and references
+* Sources, clock and reset
 * ------------------------------------------------------------------------------
-vsupply   supply   0        {vdd}
-rsupply   supply   vdd      1
-
-vcm_src   vcm_s    0        {vcm_dc}
-rcm       vcm_s    vcm      100
-ccm       vcm      0        100n
-
-vrefp_src vrefp_s  0        {vcm_dc + vref/2}
-rrefp     vrefp_s  vrefp    100
-crefp     vrefp    0        100n
-
-vrefn_src vrefn_s  0        {vcm_dc - vref/2}
-rrefn     vrefn_s  vrefn    100
-crefn     vrefn    0        100n
-
-* ------------------------------------------------------------------------------
-* Input, clock and reset
-* ------------------------------------------------------------------------------
-vinp_src  inp_s    0        {vcm_dc + level*vref/2}
-rinp      inp_s    inp      1k
-vinn_src  inn_s    0        {vcm_dc - level*vref/2}
-rinn      inn_s    inn      1k
+.include $ROOT/benches/bench_sources.inc
 
 * A linear 2 ns edge with a corner every 0.2 ns. Each corner forces a
 * timepoint while the kit flip-flops switch; with the usual few steps across

@@ -6,27 +6,13 @@
 * The post script refers the output noise to ota1's own input, integrates it
 * over 1 to 500 Hz and adds the sampled white noise and kT/C.
 
-.param vcm_dc = 0.9
+.param level = 0
 .include $ROOT/spice/integrator1.sp
 
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
-vsupply   supply   0        {vdd}
-rsupply   supply   vdd      1
-vcm_src   vcm_s    0        {vcm_dc}
-rcm       vcm_s    vcm      100
-ccm       vcm      0        100n
-vrefp_src vrefp_s  0        {vcm_dc + vref/2}
-rrefp     vrefp_s  vrefp    100
-crefp     vrefp    0        100n
-vrefn_src vrefn_s  0        {vcm_dc - vref/2}
-rrefn     vrefn_s  vrefn    100
-crefn     vrefn    0        100n
-vinp_src  inp_s    0        {vcm_dc}
-rinp      inp_s    inp      1k
-vinn_src  inn_s    0        {vcm_dc}
-rinn      inn_s    inn      1k
+.include $ROOT/benches/bench_sources.inc
 
 * phase 2 with y = +1, reset open
 vhigh     high     0        {vdd}

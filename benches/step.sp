@@ -6,30 +6,15 @@
 * u = -0.707 FS and subtracts +1 FS, the largest step the loop can make.
 
 .param level   = -0.707
-.param period  = 3.90625u
-.param vcm_dc  = 0.9
 
 .include $ROOT/spice/integrator1.sp
 .include $ROOT/spice/integrator2.sp
 
 * ------------------------------------------------------------------------------
-* Sources as in the modulator benches
+* Sources, clock and reset
 * ------------------------------------------------------------------------------
-vsupply   supply   0        {vdd}
-rsupply   supply   vdd      1
-vcm_src   vcm_s    0        {vcm_dc}
-rcm       vcm_s    vcm      100
-ccm       vcm      0        100n
-vrefp_src vrefp_s  0        {vcm_dc + vref/2}
-rrefp     vrefp_s  vrefp    100
-crefp     vrefp    0        100n
-vrefn_src vrefn_s  0        {vcm_dc - vref/2}
-rrefn     vrefn_s  vrefn    100
-crefn     vrefn    0        100n
-vinp_src  inp_s    0        {vcm_dc + level*vref/2}
-rinp      inp_s    inp      1k
-vinn_src  inn_s    0        {vcm_dc - level*vref/2}
-rinn      inn_s    inn      1k
+.include $ROOT/benches/bench_sources.inc
+
 vclk_src  clk_s    0        pulse(0 {vdd} 0 2n 2n {period/2 - 2n} {period})
 rclk      clk_s    clk      50
 * reset released on the second rising clock edge, as dsm_ctrl releases it

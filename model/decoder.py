@@ -5,10 +5,10 @@
 import numpy as np
 
 from model import waveform
+from model.loop import A1
 
 SETTLE_CYCLES = 64
 WINDOW_CYCLES = 128
-A1 = 0.25
 FULL_SCALE = 0.9
 
 
@@ -62,9 +62,9 @@ def decode_record(path, supply, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
     is no conversion and fails.
     """
     time, (dout, x1_volts, reset, decision) = waveform.read_wrdata(path, 4)
-    after = time > RELEASE_CYCLES * waveform.CLOCK_PERIOD
-    if np.any(reset[after] > supply / 2):
-        raise ValueError(f"int_rst asserted at {time[after][reset[after] > supply / 2][0]:.3e} s")
+    late = (time > RELEASE_CYCLES * waveform.CLOCK_PERIOD) & (reset > supply / 2)
+    if late.any():
+        raise ValueError(f"int_rst asserted at {time[late][0]:.3e} s")
     bits = waveform.sample_bits(time, dout, supply, cycles)
     # y is set as phase 1 starts and holds through phase 2
     decisions = waveform.sample_bits(time, decision, supply, cycles, phase=0.75)
