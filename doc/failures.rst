@@ -146,3 +146,20 @@ The first step bench released the integrator reset in the middle of phase 2.
 At ff_hot x1 then moved by 0.057 V before the first integrating phase and
 the step read -0.490 FS. The bench now releases the reset on the rising
 clock edge, as dsm_ctrl does, and the step reads -0.4257 FS there.
+
+2.8 Transfer decks and the project root
+---------------------------------------
+
+The transfer command writes its three decks itself, and the first sign-off
+run failed at once: ngspice could not read the environment variable ROOT
+that the included bench files use. The command now runs ngspice with ROOT
+set to the project's folder.
+
+2.9 Comparator bench tolerance
+------------------------------
+
+At the default reltol of 1e-3 the comparator bench's decisions within about
+1 mV were set by the Newton tolerance on the latch nodes, and at the default
+trtol the clkgen bench stepped across cell edges and read edge times up to
+0.5 ns off at ss_cold. The comparator bench sets reltol = 1e-5 and the clkgen
+bench trtol = 1. The whole-circuit decks keep the defaults (signoff/pending).
