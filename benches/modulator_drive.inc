@@ -3,7 +3,9 @@
 * ==============================================================================
 * The caller sets .param level, the differential input in FS.
 
+.include $ROOT/spice/integrator1_network.sp
 .include $ROOT/spice/integrator1.sp
+.include $ROOT/spice/integrator2_network.sp
 .include $ROOT/spice/integrator2.sp
 .include $ROOT/spice/amploop_dsm.sp
 .include $ROOT/build/rtl/dsm_ctrl.spice

@@ -7,6 +7,7 @@
 * over 1 to 500 Hz and adds the sampled white noise and kT/C.
 
 .param level = 0
+.include $ROOT/spice/integrator1_network.sp
 .include $ROOT/spice/integrator1.sp
 
 * ------------------------------------------------------------------------------

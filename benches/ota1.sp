@@ -22,6 +22,9 @@ rinp   inpx   inp    1k
 vinnx  innx   0      0.9
 rinn   innx   inn    1k
 
+.include $ROOT/spice/integrator1_network.sp
+.include $ROOT/spice/integrator2_network.sp
+
 * Bias
 xbias  vdd 0 vbp vbpc vbnc vbn vcmi bias
 
@@ -71,89 +74,16 @@ bcq    cq     0      v = (v(outp) + v(outn))/2 - v(vcm) + v(vbn)
 rcq    cq     cmcs   1e8
 
 * ------------------------------------------------------------------------------
-* Integrator1, positive side (Cs1 to inn, Ci1 from inn to outp)
+* Integrator1 network, and integrator2's as the load of x1
 * ------------------------------------------------------------------------------
-xs1p1  bp tp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xs1p2  bp tp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xs1p3  bp tp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xs1p4  bp tp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p1  sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p2  sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p3  sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p4  sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p5  sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p6  sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p7  sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p8  sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p9  sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p10 sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p11 sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p12 sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p13 sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p14 sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p15 sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1p16 sump outp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xsw1p  vdd 0 bp   inp   ph1d ph1db tgate
-xsw2p  vdd 0 bp   vrefp dp   dpb   tgate
-xsw3p  vdd 0 bp   vrefn dn   dnb   tgate
-xsw4p  vdd 0 tp   vcmi  ph1  ph1b  tgate
-xsw5p  vdd 0 tp   sump  ph2  ph2b  tgate
-xrs1p  vdd 0 sump vcmi  0    vdd   tgate
-xrs2p  vdd 0 outp vcm   0    vdd   tgate
-
-* ------------------------------------------------------------------------------
-* Integrator1, negative side (Cs1 to inp, Ci1 from inp to outn)
-* ------------------------------------------------------------------------------
-xs1n1  bn tn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xs1n2  bn tn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xs1n3  bn tn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xs1n4  bn tn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n1  sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n2  sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n3  sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n4  sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n5  sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n6  sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n7  sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n8  sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n9  sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n10 sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n11 sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n12 sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n13 sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n14 sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n15 sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xi1n16 sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
-xsw1n  vdd 0 bn   inn   ph1d ph1db tgate
-xsw2n  vdd 0 bn   vrefn dp   dpb   tgate
-xsw3n  vdd 0 bn   vrefp dn   dnb   tgate
-xsw4n  vdd 0 tn   vcmi  ph1  ph1b  tgate
-xsw5n  vdd 0 tn   sumn  ph2  ph2b  tgate
-xrs1n  vdd 0 sumn vcmi  0    vdd   tgate
-xrs2n  vdd 0 outn vcm   0    vdd   tgate
-
-* ------------------------------------------------------------------------------
-* Integrator2 sampling network as the load of x1
-* ------------------------------------------------------------------------------
-* ota2's summing nodes are held at vcmi here, since ota2 is a virtual ground
-xs2ap  ap  t2p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xs2bp  bbp t2p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xt1p   vdd 0 outp ap    ph1d ph1db tgate
-xt2p   vdd 0 outp bbp   ph1d ph1db tgate
-xt3p   vdd 0 ap   vrefp dp   dpb   tgate
-xt4p   vdd 0 ap   vrefn dn   dnb   tgate
-xt5p   vdd 0 bbp  vcm   ph2d ph2db tgate
-xt6p   vdd 0 t2p  vcmi  ph1  ph1b  tgate
-xt7p   vdd 0 t2p  vcmi  ph2  ph2b  tgate
-xs2an  an  t2n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xs2bn  bbn t2n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xt1n   vdd 0 outn an    ph1d ph1db tgate
-xt2n   vdd 0 outn bbn   ph1d ph1db tgate
-xt3n   vdd 0 an   vrefn dp   dpb   tgate
-xt4n   vdd 0 an   vrefp dn   dnb   tgate
-xt5n   vdd 0 bbn  vcm   ph2d ph2db tgate
-xt6n   vdd 0 t2n  vcmi  ph1  ph1b  tgate
-xt7n   vdd 0 t2n  vcmi  ph2  ph2b  tgate
+* ota2's summing nodes are held at vcmi here, since ota2 is a virtual ground.
+* The reset switches are open (rst low).
+xnet1  vdd 0 inp inn vrefp vrefn vcm vcmi sump sumn outp outn cmcs vbn
++      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb 0 vdd
++      tp tn bp bn                      integrator1_network
+xnet2  vdd 0 outp outn vrefp vrefn vcm vcmi vcmi vcmi vcm vcm vbn vbn
++      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb 0 vdd
++      t2p t2n                          integrator2_network
 
 * Estimated wire loads
 cwsp   sump   0      0.1p

@@ -18,6 +18,8 @@ vrnx   vrnx   0      {0.9-vref/2}
 rrn    vrnx   vrefn  100
 crn    vrefn  0      100n
 
+.include $ROOT/spice/integrator2_network.sp
+
 * Bias
 xbias  vdd 0 vbp vbpc vbnc vbn vcmi bias
 
@@ -67,42 +69,11 @@ bcq    cq     0      v = (v(outp) + v(outn))/2 - v(vcm) + v(vbn)
 rcq    cq     cmcs   1e8
 
 * ------------------------------------------------------------------------------
-* Integrator2, positive side (Cs2a and Cs2b to inn, Ci2 from inn to outp)
+* Integrator2 network, reset switches open (rst low)
 * ------------------------------------------------------------------------------
-xs2ap  ap tp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xs2bp  bp tp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xi2p1  sump outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xi2p2  sump outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xi2p3  sump outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xi2p4  sump outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xsw1p  vdd 0 ap   x1p   ph1d ph1db tgate
-xsw2p  vdd 0 ap   vrefp dp   dpb   tgate
-xsw3p  vdd 0 ap   vrefn dn   dnb   tgate
-xsw4p  vdd 0 bp   x1p   ph1d ph1db tgate
-xsw5p  vdd 0 bp   vcm   ph2d ph2db tgate
-xsw6p  vdd 0 tp   vcmi  ph1  ph1b  tgate
-xsw7p  vdd 0 tp   sump  ph2  ph2b  tgate
-xrs1p  vdd 0 sump vcmi  0    vdd   tgate
-xrs2p  vdd 0 outp vcm   0    vdd   tgate
-
-* ------------------------------------------------------------------------------
-* Integrator2, negative side (Cs2a and Cs2b to inp, Ci2 from inp to outn)
-* ------------------------------------------------------------------------------
-xs2an  an tn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xs2bn  bn tn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xi2n1  sumn outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xi2n2  sumn outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xi2n3  sumn outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xi2n4  sumn outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xsw1n  vdd 0 an   x1n   ph1d ph1db tgate
-xsw2n  vdd 0 an   vrefn dp   dpb   tgate
-xsw3n  vdd 0 an   vrefp dn   dnb   tgate
-xsw4n  vdd 0 bn   x1n   ph1d ph1db tgate
-xsw5n  vdd 0 bn   vcm   ph2d ph2db tgate
-xsw6n  vdd 0 tn   vcmi  ph1  ph1b  tgate
-xsw7n  vdd 0 tn   sumn  ph2  ph2b  tgate
-xrs1n  vdd 0 sumn vcmi  0    vdd   tgate
-xrs2n  vdd 0 outn vcm   0    vdd   tgate
+xnet2  vdd 0 x1p x1n vrefp vrefn vcm vcmi sump sumn outp outn cmcs vbn
++      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb 0 vdd
++      tp tn                            integrator2_network
 
 * x1 stands at vcm, since it reaches only Cs2's bottom plates and neither loop
 rx1p   vcm    x1p    1k

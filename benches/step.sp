@@ -7,7 +7,9 @@
 
 .param level   = -0.707
 
+.include $ROOT/spice/integrator1_network.sp
 .include $ROOT/spice/integrator1.sp
+.include $ROOT/spice/integrator2_network.sp
 .include $ROOT/spice/integrator2.sp
 
 * ------------------------------------------------------------------------------
