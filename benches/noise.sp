@@ -44,6 +44,11 @@ xcs2      cs_top   0        sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
 xcs3      cs_top   0        sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
 xcs4      cs_top   0        sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
 
+* The sensing sources tie the summing nodes to vcmi and cmc to vbn, so .op can
+* settle on a false solution with vcmi or vbn below ground. The nodesets
+* start both near their values.
+.nodeset v(vcmi)=0.55 v(vbn)=0.6
+
 .control
 op
 

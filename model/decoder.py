@@ -51,6 +51,8 @@ def state_corrected(bits, x1, start=SETTLE_CYCLES, length=WINDOW_CYCLES, a1=A1):
 
 
 RELEASE_CYCLES = 8
+# int_rst after the release, as a share of the supply
+RESET_LIMIT = 0.1
 
 
 def decode_record(path, supply, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
@@ -62,7 +64,7 @@ def decode_record(path, supply, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
     is no conversion and fails.
     """
     time, (dout, x1_volts, reset, decision) = waveform.read_wrdata(path, 4)
-    late = (time > RELEASE_CYCLES * waveform.CLOCK_PERIOD) & (reset > supply / 2)
+    late = (time > RELEASE_CYCLES * waveform.CLOCK_PERIOD) & (reset > RESET_LIMIT * supply)
     if late.any():
         raise ValueError(f"int_rst asserted at {time[late][0]:.3e} s")
     bits = waveform.sample_bits(time, dout, supply, cycles)

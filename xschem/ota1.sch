@@ -73,14 +73,14 @@ C {devices/lab_pin.sym} 1180 60 0 1 {name=l_MC1_G lab=vbnc}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l_MC1_S lab=fn}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l_MC1_B lab=vss}
 T {W/L 2/2 per finger: unit ratio at twice L, gain at 125 C} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MN2 L=15 W=30 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MN2 L=10 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l_MN2_D lab=fp}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l_MN2_G lab=cmc}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l_MN2_S lab=vss}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l_MN2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MN1 L=15 W=30 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MN1 L=10 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l_MN1_D lab=fn}
 C {devices/lab_pin.sym} 1180 200 0 1 {name=l_MN1_G lab=cmc}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l_MN1_S lab=vss}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l_MN1_B lab=vss}
-T {W/L 3/15 per finger: 0.5 uA at vbn as the 1/4 unit, 11x its flicker area} 1260 180 0 0 0.2 0.2 {}
+T {W/L 6/10 per finger: 0.5 uA at vbn as the 1.5/2.5 unit, low saturation voltage for the swing at 125 C} 1260 180 0 0 0.2 0.2 {}

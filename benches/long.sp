@@ -1,0 +1,19 @@
+* long: modulator with a -3 dBFS sine, 1344 cycles
+* ==============================================================================
+* long.sp : -3 dBFS sine record for the whole-circuit solver check
+* ==============================================================================
+
+.param level = 0
+.include $ROOT/benches/modulator_drive.inc
+
+.option klu
+
+.control
+* 250 Hz is exactly one period in 1024 cycles of the 256 kHz clock
+alter @vinp_src[sin] = [ 0.9  0.15910 250 0 0 0 ]
+alter @vinn_src[sin] = [ 0.9 -0.15910 250 0 0 0 ]
+save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.int_rst) v(xdut.y)
+tran 20n 5.252m 0 100n
+wrdata bits.txt v(dout) v(xdut.x1p)-v(xdut.x1n) v(xdut.int_rst) v(xdut.y)
+.endc
+.end
