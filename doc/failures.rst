@@ -80,6 +80,23 @@ The bench clock has 2 ns edges, longer than the 1.5 ns input transition that
 the kit's flip-flops are characterised for. The logic now takes its clock
 through a clkbuf_2 at the top level.
 
+1.10 First OTA gain over its swing at ff_hot
+--------------------------------------------
+
+With its outputs at vcm +/- 0.4 V, ota1's gain was 64.6 dB at ff_hot against
+the 70 dB that the distortion budget needs. The sinks sat at 0.37 V there,
+so the NMOS cascode of the low output kept only 0.15 V and went into triode.
+Shorter triode devices in the vbnc generator alone (0.42/8) balanced the two
+at 0.28 and 0.24 V, but the sinks (W/L 3/15 a finger) then neared their own
+saturation and the gain over the swing reached only 67.6 dB. Wider sinks at
+equal current (W/L 6/10 a finger) with a vbn diode of the same density
+(1.5/2.5) give 76.2, 76.4 and 71.6 dB at tt, ss_cold and ff_hot
+(``signoff sim signoff/modulator.toml ota1``). The vbn diode had to follow
+the sinks, because the common-mode feedback holds cmc at vbn plus the output
+common-mode error, and sinks of another density moved the outputs 80 mV
+low. The wider sinks raise ota1's sampled white noise, and the in-band noise
+estimate went from 12.3 to 13.6 uV at tt and from 14.6 to 16.3 uV at ff_hot.
+
 2. Benches and tools
 ====================
 
@@ -163,3 +180,12 @@ At the default reltol of 1e-3 the comparator bench's decisions within about
 trtol the clkgen bench stepped across cell edges and read edge times up to
 0.5 ns off at ss_cold. The comparator bench sets reltol = 1e-5 and the clkgen
 bench trtol = 1. The whole-circuit decks keep the defaults (signoff/pending).
+
+2.10 False operating point in the noise bench
+---------------------------------------------
+
+After the sink change of 1.10 the noise bench read 2398 uV at tt. Its
+sensing sources set the summing nodes from vcmi and cmc from vbn, and .op
+settled on a solution with vcmi at -0.74 V (and at ff_hot with vbn at
+-0.64 V), where the OTA had no gain. A nodeset at 0.55 V on vcmi and 0.6 V
+on vbn now starts the solution near the bias values.
