@@ -12,9 +12,9 @@ export TMPDIR := /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff sim-tt clean
+.PHONY: all netlists rtl layout plots test signoff sim-tt long-tt crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -48,6 +48,24 @@ build/rtl/dsm_ctrl.spice: build/rtl/dsm_ctrl.v flow/gates_to_spice.py
 	    --ports "clk rst_n y dout int_rst int_rstb" -o $@
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Magic exits 0 even when the script fails, so the old output goes first and
+# the new one must be there afterwards.
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/integrator1.gds build/layout/ota1.gds
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/sky130A.magicrc \
+	    layout/integrator1.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/integrator1.gds && test -s build/layout/ota1.gds \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+
+plots: layout
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/integrator1.gds integrator1 \
+	    doc/plots/integrator1_layout.png
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
@@ -60,6 +78,18 @@ signoff: all
 # one whole-circuit conversion at +0.5 FS, typical corner
 sim-tt: all
 	signoff sim signoff/modulator.toml dc --corner tt
+
+# block benches at the corner crossings, outside CI; table in build/crossings
+crossings: netlists
+	$(PYTHON) benches/crossings.py
+
+# 1344 cycles of a -3 dBFS sine at tt, outside CI; about an hour on one thread
+long-tt: all
+	@mkdir -p build/long
+	printf '%s\n' 'include = "signoff/modulator.toml"' '[[bench]]' 'name    = "long"' \
+	    'deck    = "benches/long.sp"' 'post    = "python3 benches/long_post.py"' 'minutes = 240' \
+	    > build/long/long.toml
+	signoff sim build/long/long.toml long --corner tt | tee build/long/long-tt.txt
 
 clean:
 	rm -rf build

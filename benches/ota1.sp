@@ -85,11 +85,8 @@ xnet2  vdd 0 outp outn vrefp vrefn vcm vcmi vcmi vcmi vcm vcm vbn vbn
 +      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb 0 vdd
 +      t2p t2n                          integrator2_network
 
-* Estimated wire loads
-cwsp   sump   0      0.1p
-cwsn   sumn   0      0.1p
-cwop   outp   0      0.1p
-cwon   outn   0      0.1p
+* Wiring of integrator1 outside ota1, read from its extraction by ota1.py
+.include loads.sp
 
 .control
 let vs = @vsup[dc]

@@ -3,7 +3,7 @@
 * ==============================================================================
 * Cs1 samples the input in phase 1 and is the DAC in phase 2, so the input and
 * the feedback share one capacitor. Per side: Cs1 = 4 and Ci1 = 16 units of 0.5 pF.
-* Capacitors named cw* are estimated wire loads, removed once the block is drawn.
+* The block is drawn, so it holds no estimated wire loads.
 
 .subckt integrator1 vdd vss inp inn vrefp vrefn vcm vcmi outp outn
 + p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb vbp vbpc vbnc vbn
@@ -20,18 +20,5 @@ xcmfb  vdd vss outp outn cmc vcm vbn p1 p1b p2 p2b            cmfb
 xnet   vdd vss inp inn vrefp vrefn vcm vcmi sum_p sum_n outp outn cmc vbn
 +      p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb
 +      top_p top_n bot_p bot_n     integrator1_network
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwsum_p   sum_p  vss  50f
-cwsum_n   sum_n  vss  50f
-cwtop_p   top_p  vss  30f
-cwtop_n   top_n  vss  30f
-cwbot_p   bot_p  vss  50f
-cwbot_n   bot_n  vss  50f
-cwout_p   outp   vss  100f
-cwout_n   outn   vss  100f
-cwcmc     cmc    vss  20f
 
 .ends integrator1
