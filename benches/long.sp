@@ -9,9 +9,10 @@
 .option klu
 
 .control
-* 250 Hz is exactly one period in 1024 cycles of the 256 kHz clock
-alter @vinp_src[sin] = [ 0.9  0.15910 250 0 0 0 ]
-alter @vinn_src[sin] = [ 0.9 -0.15910 250 0 0 0 ]
+* 0.318 V a side is 0.707 of the 0.45 V a side of full scale. 250 Hz is
+* exactly one period in 1024 cycles of the 256 kHz clock.
+alter @vinp_src[sin] = [ 0.9  0.31820 250 0 0 0 ]
+alter @vinn_src[sin] = [ 0.9 -0.31820 250 0 0 0 ]
 save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.int_rst) v(xdut.y)
 tran 20n 5.252m 0 100n
 wrdata bits.txt v(dout) v(xdut.x1p)-v(xdut.x1n) v(xdut.int_rst) v(xdut.y)
