@@ -10,7 +10,8 @@ none, and the test or run that covers it. No limit of the specification was ease
 1. Findings
 ===========
 
-The findings of both reviews are given in the following table.
+The findings of the reviews, and of the repairs made after the first whole
+circuit was built, are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +104,73 @@ The findings of both reviews are given in the following table.
      - Not built yet: the rule stands in the pending reason of the
        agreement row. ``tests/test_decoder.py`` shows the property on a
        stuck bitstream.
+
+   * - R10
+     - At +0.5 FS the loop falls into an 8-cycle pattern, and a DC level
+       depends on the window's end states more than on the loop's gains. A
+       model with a1 doubled read -0.29 to +0.10% against the ideal loop,
+       inside the 0.5% agreement row.
+     - medium
+     - The agreement command is also to step the model once from the
+       record's states in each cycle and print step_error_pct, held by a
+       project row at 5% at every corner.
+     - Not built yet: comes with the agreement command (listed as pending).
+   * - R11
+     - The drawn integrator1 keeps every finger (ota1's 12 devices become
+       90) and the settling counter adds kit flip-flops, so a whole-circuit
+       run could exceed the 6 minutes of the CPU budget.
+     - medium
+     - Each step that adds devices is timed on one whole-circuit run before
+       the next is built. A slow run is made cheaper in the bench first.
+     - Wall time of the dc bench at tt on the extraction of integrator1
+       (section 2), and CI's total in the README.
+   * - R12
+     - Once integrator1 is drawn, a deck that instances ota1 gets neither
+       integrator1's network nor its extracted net loads, so the ota1 phase
+       margins would keep typed-in loads after a re-route.
+     - low
+     - The network is a subcircuit of its own (``spice/integrator1_network.sp``).
+       The ota1 bench is a command that lists ota1 and integrator1 and takes
+       the wiring capacitance of the summing and output nets from this
+       run's extraction, less ota1's own.
+     - Bench ``ota1``, which prints the loads that it read (load_*_ff).
+   * - R13
+     - With valid rising 64 cycles after the release, a window from cycle
+       64 holds cycles that the IP flags as unsettled.
+     - low
+     - Every window starts on the first cycle with valid high, and records
+       run 198 cycles.
+     - Not built yet: comes with valid in dsm_ctrl (listed as pending).
+   * - R15
+     - The ota1 and ota2 benches built their own copy of the integrator
+       network (Cs1 and Ci1 units of 15.66 um against 15.7 um in the
+       integrator, Cs1 with its plates swapped), so a bench could drift from
+       the design and could not follow it onto the layout.
+     - low
+     - Each integrator's switches and capacitors form a subcircuit in a
+       file of its own, instanced by the integrator and by the ota benches.
+       The ota1 bench also loads x1 with integrator2's own network.
+     - Benches ``ota1`` and ``ota2`` at tt before and after: 80.5 dB,
+       92.1 / 82.8 and 87.3 / 82.3 degrees for ota1, and 89.8 / 89.3 and
+       88.2 / 84.9 degrees for ota2, as before.
+   * - R16
+     - ota1's gain with its outputs at vcm +/- 0.4 V was 64.4 dB at ff_hot
+       against the 70 dB of the distortion budget, because the bias left
+       0.37 V on the sinks and the NMOS cascode went into triode.
+     - medium
+     - Sinks of W/L 6/10 a finger at the vbn unit density, a vbn diode of
+       1.5/2.5 and shorter triode devices (0.42/8) in the vbnc generator.
+       Project row ``ota1_swing_gain``, at least 70 dB at every corner.
+     - Bench ``ota1`` (section 2). No extra power.
+   * - R17
+     - The kit's dlygate4sd3_1 leaks about 0.93 uA a cell at ss and 125 C,
+       which added about 32 uW to the supply at that crossing, beyond the
+       budget of a loop-powered transmitter.
+     - medium
+     - The delay chains use clkdlybuf4s50_1 (0.017 nA a cell at ss, 125 C),
+       eight in each gap chain and three for each delayed phase.
+     - Deck ``benches/delay_cells.sp`` at ss and ff, 125 C, the clkgen bench
+       at every corner, and the power at the crossings (datasheet).
 
 2. Runs
 =======

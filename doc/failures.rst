@@ -90,12 +90,18 @@ Shorter triode devices in the vbnc generator alone (0.42/8) balanced the two
 at 0.28 and 0.24 V, but the sinks (W/L 3/15 a finger) then neared their own
 saturation and the gain over the swing reached only 67.6 dB. Wider sinks at
 equal current (W/L 6/10 a finger) with a vbn diode of the same density
-(1.5/2.5) give 76.2, 76.4 and 71.6 dB at tt, ss_cold and ff_hot
+(1.5/2.5) gave 76.2, 76.4 and 71.6 dB at tt, ss_cold and ff_hot
 (``signoff sim signoff/modulator.toml ota1``). The vbn diode had to follow
 the sinks, because the common-mode feedback holds cmc at vbn plus the output
 common-mode error, and sinks of another density moved the outputs 80 mV
-low. The wider sinks raise ota1's sampled white noise, and the in-band noise
-estimate went from 12.3 to 13.6 uV at tt and from 14.6 to 16.3 uV at ff_hot.
+low. At the crossings of 1.71 V and 125 C the PMOS cascode of the high
+output then went into triode (62.2 dB at ss, 63.6 dB at ff), so the vbpc
+triode device became 0.42/6 and the vbnc devices 0.42/7. The gain over the
+swing is now 74.5, 74.0 and 71.5 dB at tt, ss_cold and ff_hot, and 68.3 and
+66.6 dB at those two crossings, where the source and cascode share 0.43 V
+(listed in signoff/pending). The wider sinks raise ota1's sampled white
+noise, and the in-band noise estimate went from 12.3 to 13.4 uV at tt and
+from 14.6 to 15.9 uV at ff_hot.
 
 2. Benches and tools
 ====================

@@ -108,24 +108,24 @@ C {devices/lab_pin.sym} 2080 -200 0 0 {name=l60 lab=vbnc}
 C {devices/lab_pin.sym} 2120 -170 0 1 {name=l61 lab=nc1}
 C {devices/lab_pin.sym} 2120 -200 0 1 {name=l62 lab=vss}
 T {W/L 1/1: replica of the OTA cascode} 2210 -190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -40 0 0 {name=MN5a L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -40 0 0 {name=MN5a L=7 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -70 0 1 {name=l63 lab=nc1}
 C {devices/lab_pin.sym} 2080 -40 0 0 {name=l64 lab=vbnc}
 C {devices/lab_pin.sym} 2120 -10 0 1 {name=l65 lab=nc2}
 C {devices/lab_pin.sym} 2120 -40 0 1 {name=l66 lab=vss}
-T {2 x W/L 0.42/8 in triode: 0.21 V across the OTA sinks at tt, 0.27 V at ff_hot} 2210 -30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 120 0 0 {name=MN5b L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 x W/L 0.42/7 in triode: 0.20 V across the OTA sinks at tt, 0.26 V at ff_hot} 2210 -30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 120 0 0 {name=MN5b L=7 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 90 0 1 {name=l67 lab=nc2}
 C {devices/lab_pin.sym} 2080 120 0 0 {name=l68 lab=vbnc}
 C {devices/lab_pin.sym} 2120 150 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 2120 120 0 1 {name=l70 lab=vss}
 T {vbpc} 2860 -440 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -360 0 0 {name=MP6 L=9 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -360 0 0 {name=MP6 L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -330 0 1 {name=l71 lab=pc1}
 C {devices/lab_pin.sym} 2880 -360 0 0 {name=l72 lab=vbpc}
 C {devices/lab_pin.sym} 2920 -390 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 2920 -360 0 1 {name=l74 lab=vdd}
-T {W/L 0.42/9 in triode: 0.26 V across the OTA sources} 3010 -350 0 0 0.25 0.25 {}
+T {W/L 0.42/6 in triode: 0.18 V across the OTA sources at tt, 0.24 V at 125 C} 3010 -350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -200 0 0 {name=MP5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -170 0 1 {name=l75 lab=vbpc}
 C {devices/lab_pin.sym} 2880 -200 0 0 {name=l76 lab=vbpc}
