@@ -159,9 +159,12 @@ circuit was built, are given in the following table.
        0.37 V on the sinks and the NMOS cascode went into triode.
      - medium
      - Sinks of W/L 6/10 a finger at the vbn unit density, a vbn diode of
-       1.5/2.5 and shorter triode devices (0.42/8) in the vbnc generator.
-       Project row ``ota1_swing_gain``, at least 70 dB at every corner.
-     - Bench ``ota1`` (section 2). No extra power.
+       1.5/2.5, and shorter triode devices in the vbnc (0.42/7) and vbpc
+       (0.42/6) generators, at no extra power. Project row
+       ``ota1_swing_gain``, at least 70 dB at every corner. At 1.71 V and
+       125 C the gain over the swing is 66.6 to 68.3 dB, listed in
+       signoff/pending.
+     - Bench ``ota1`` at every corner, and ``make crossings``.
    * - R17
      - The kit's dlygate4sd3_1 leaks about 0.93 uA a cell at ss and 125 C,
        which added about 32 uW to the supply at that crossing, beyond the
