@@ -21,6 +21,13 @@ def deck_text(level):
     source, count = re.subn(r"^\.param level = .*$", f".param level = {level}", source, flags=re.M)
     if count != 1:
         raise SystemExit("benches/dc.sp: no single .param level line")
+    # integrator1 comes from the netlist, as its extraction, so the drive file
+    # is read in without the schematic's copy
+    drive = (ROOT / "benches/modulator_drive.inc").read_text()
+    drive, count = re.subn(r"^\.include \$ROOT/spice/integrator1\.sp\n", "", drive, flags=re.M)
+    source, found = re.subn(r"^\.include \$ROOT/benches/modulator_drive\.inc$", lambda _: drive, source, flags=re.M)
+    if count != 1 or found != 1:
+        raise SystemExit("benches/dc.sp or modulator_drive.inc: drive file or integrator1 include not found")
     _, body = source.split("\n", 1)
     header = (f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
               f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n')
