@@ -83,7 +83,7 @@ sim-tt: all
 crossings: netlists
 	$(PYTHON) benches/crossings.py
 
-# 1344 cycles of a -3 dBFS sine at tt, outside CI; about an hour on one thread
+# 1344 cycles of a -3 dBFS sine at tt, outside CI; about two hours on one thread
 long-tt: all
 	@mkdir -p build/long
 	printf '%s\n' 'include = "signoff/modulator.toml"' '[[bench]]' 'name    = "long"' \

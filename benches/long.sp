@@ -6,7 +6,10 @@
 .param level = 0
 .include $ROOT/benches/modulator_drive.inc
 
-.option klu
+* With the default trtol the record's in-band residual was four times the
+* ideal loop's, from the solver alone; trtol=1 brings it to the ideal loop's
+* at 2.5 times the run time, which only this bench can afford.
+.option klu trtol=1
 
 .control
 * 0.318 V a side is 0.707 of the 0.45 V a side of full scale. 250 Hz is
