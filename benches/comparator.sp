@@ -59,9 +59,10 @@ let period = 1/256e3
 * Offset, binary search over one decision a step
 * ------------------------------------------------------------------------------
 * Every step restarts from a reset latch, so no decision depends on the last.
+* The range holds the mismatch samples, whose offsets reach 21 mV.
 set broken = 0
-set low = -20e-3
-set high = 20e-3
+set low = -100e-3
+set high = 100e-3
 let step = 0
 while step < 16
   let middle = ($low + $high) / 2
