@@ -80,7 +80,7 @@ sim-tt: all
 	signoff sim signoff/modulator.toml dc --corner tt
 
 # block benches at the corner crossings, outside CI; table in build/crossings
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) benches/crossings.py
 
 # 1344 cycles of a -3 dBFS sine at tt, outside CI; about two hours on one thread

@@ -149,7 +149,9 @@ def bench_table(bench, runs, rows):
              "| Figure | Row | " + " | ".join(names) + " |",
              "|---|---|" + "---|" * len(names)]
     for figure in figures:
-        bound = [(name, entry) for name, entry in rows.items() if entry.get("figure") == f"{bench}.{figure}"]
+        # mismatch rows run at tt only, so they judge nothing here
+        bound = [(name, entry) for name, entry in rows.items()
+                 if entry.get("figure") == f"{bench}.{figure}" and not entry.get("samples")]
         cells = []
         for corner in names:
             run = runs[corner]

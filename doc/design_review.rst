@@ -141,6 +141,19 @@ circuit was built, are given in the following table.
      - Every window starts on the first cycle with valid high, and records
        run 198 cycles.
      - Not built yet: comes with valid in dsm_ctrl (listed as pending).
+   * - R14
+     - Long whole-circuit runs glitch: in a 1300-cycle sine at tt int_rst
+       pulsed to the supply for 2 ns at cycle 1141 and for a whole cycle at
+       cycle 1248, with rst_n high, because ngspice mis-solved the kit
+       flip-flops at the default reltol.
+     - high
+     - None fits the CPU budget. trtol=1 removes the solver's excess
+       in-band residual at 2.5 times the run time, so the long bench runs at
+       trtol=1 and the sign-off decks keep the defaults. Every whole-circuit
+       record fails on int_rst above 10% of the supply after the release or
+       on dout unequal to y. Listed in signoff/pending.
+     - ``make long-tt`` (1344 cycles at -3 dBFS, recorded in the datasheet),
+       and the record checks of the dc, transfer and offset benches.
    * - R15
      - The ota1 and ota2 benches built their own copy of the integrator
        network (Cs1 and Ci1 units of 15.66 um against 15.7 um in the
@@ -174,6 +187,16 @@ circuit was built, are given in the following table.
        eight in each gap chain and three for each delayed phase.
      - Deck ``benches/delay_cells.sp`` at ss and ff, 125 C, the clkgen bench
        at every corner, and the power at the crossings (datasheet).
+
+   * - R18
+     - At the default reltol the whole-circuit decks set comparator
+       decisions within about 2 mV of x2 = 0, where the comparator bench needs
+       reltol = 1e-4 to resolve 0.1 mV.
+     - low
+     - None needed. The dc bench at tt with reltol = 1e-4 gave the same
+       bitstream in the decoding window as the default except in its last
+       two cycles, and levels of 0.50000 and 0.50048 FS.
+     - One dc run at tt with reltol = 1e-4 (datasheet), outside CI.
 
 2. Runs
 =======

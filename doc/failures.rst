@@ -195,3 +195,26 @@ sensing sources set the summing nodes from vcmi and cmc from vbn, and .op
 settled on a solution with vcmi at -0.74 V (and at ff_hot with vbn at
 -0.64 V), where the OTA had no gain. A nodeset at 0.55 V on vcmi and 0.6 V
 on vbn now starts the solution near the bias values.
+
+2.11 Solver error in long whole-circuit records
+-----------------------------------------------
+
+Records of 1344 cycles with a sine at tt (``benches/long.sp``, scratch copies
+with one option changed each) were decoded against the ideal loop on the same
+tone. At the default tolerances the in-band residual was 0.0019 FS rms at
+-9 dBFS and 0.0022 FS rms at -3 dBFS, against 0.00042 for the ideal loop, and
+at -3 dBFS int_rst rose to 66 mV at cycle 1133 with no reset asserted, where
+the earlier circuit had pulsed to the supply near cycle 1141. method=gear took
+1.6 times as long and left the residual at 0.0016. trtol=1 brought it to
+0.00036 at 2.5 times the run time. reltol=3e-4 and reltol=1e-4 were stopped
+before they finished. The long bench now runs at trtol=1, and the sign-off
+decks keep the defaults because the CPU budget cannot carry 2.5 times on
+every whole-circuit run (signoff/pending).
+
+2.12 Comparator offset search range
+-----------------------------------
+
+The comparator bench searched for its offset between -20 and +20 mV. Under
+mismatch one of 30 samples lay at -21.4 mV, the search ended at its limit,
+the delay measurement that overdrives the input by 1 mV past the offset found
+no decision, and the run gave no figure. The search now spans +/-100 mV.

@@ -15,7 +15,8 @@ NOISE = (CASES / "crossings_noise_missed.txt").read_text()
 BROKEN = (CASES / "crossings_broken.txt").read_text()
 CORNERS = [crossing["name"] for crossing in crossings.CROSSINGS]
 ROWS = {"noise": {"figure": "noise.input_uvrms", "max": 20, "unit": "uV"},
-        "ota1_gain": {"figure": "ota1.gain_db", "min": 60, "unit": "dB"}}
+        "ota1_gain": {"figure": "ota1.gain_db", "min": 60, "unit": "dB"},
+        "ota1_gbw_sigma": {"figure": "ota1.gbw_mhz", "samples": 30, "statistic": "sigma", "stretch": True}}
 
 
 def every_crossing(run):
@@ -43,6 +44,7 @@ def test_known_run_passes_in_table():
     lines, failures = crossings.bench_table("ota1", runs, ROWS)
     assert failures == []
     assert any(line.startswith("| gain_db | ota1_gain (at least 60 dB) | 80.733 pass |") for line in lines)
+    assert any(line.startswith("| gbw_mhz |  | 3.3511 |") for line in lines)
 
 
 def test_missed_row_fails():

@@ -35,37 +35,46 @@ The ports of the IP are listed in the following table.
 
 ## 2. Results
 
-The results below are from the schematic at transistor level, printed by the
-sign-off run `signoff run signoff/modulator.toml` of 2026-12-23, the run that
-`.ci/run` makes. The datasheet (`doc/datasheet.rst`) gives the runs behind
-each figure and the verification records. The rows are listed in the
-following table.
+The results below were printed by the sign-off run
+`signoff run signoff/modulator.toml` of 2026-12-23 at 14:10 UTC, with the
+first integrator simulated from its extraction wherever a bench holds it. The
+datasheet (`doc/datasheet.rst`) gives the source of each figure, the drawn
+integrator's own configuration and the runs outside CI. The rows are listed
+in the following table.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Decoded level at +0.5 FS, error | within 1.5% FS | 0.048% | 0.048% | -0.048% |
-| Decoded levels at -0.7, 0, +0.7 FS, worst error | 1.5% FS at tt | 0.096% | | |
-| Total power | 36 uW at tt | 26.3 uW | 19.2 uW | 41.8 uW |
-| In-band input noise, 1 to 500 Hz (estimate from .noise) | 20 uVrms | 12.3 uV | 10.5 uV | 14.6 uV |
-| ota1 DC gain, integrating phase | 60 dB | 80.5 dB | 80.3 dB | 78.9 dB |
-| ota1 phase margin, phase 2 / phase 1 | 60 deg | 92.1 / 82.8 | 92.3 / 84.2 | 92.0 / 82.5 |
-| ota1 common-mode phase margin, phase 2 / phase 1 | 60 deg | 87.3 / 82.2 | 87.1 / 81.7 | 87.5 / 83.1 |
-| ota2 phase margin, phase 2 / phase 1 | 60 deg | 89.8 / 89.3 | 90.1 / 89.7 | 89.7 / 89.1 |
-| ota2 common-mode phase margin, phase 2 / phase 1 | 60 deg | 88.2 / 84.8 | 88.5 / 83.8 | 88.2 / 85.5 |
-| Bias start-up after 1.71 V | 20 us | 0.78 us | 2.76 us | 1.06 us |
-| Clock non-overlap gap | 2 ns | 3.01 ns | 2.51 ns | 2.43 ns |
-| Delayed-phase fall | 1 ns | 1.75 ns | 1.75 ns | 1.42 ns |
-| Offset spread at zero input, 8 mismatch samples | reported | 0.26% FS | | |
-| SNDR, -3 dBFS, model | 84 dB | not built | not built | not built |
-| Model against transistors, DC level | 0.5% FS | not built | not built | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Decoded level at +0.5 FS, error | within 1.5% FS | 0.000% | 0.000% | 0.000% | integrator1 extracted |
+| Decoded levels at -0.7, 0, +0.7 FS, worst error | 1.5% FS at tt | 0.000% | | | integrator1 extracted |
+| Total power | 36 uW at tt | 26.3 uW | 17.0 uW | 42.2 uW | integrator1 extracted |
+| In-band input noise, 1 to 500 Hz (estimate from .noise) | 20 uVrms | 13.4 uV | 11.4 uV | 15.9 uV | integrator1 extracted |
+| ota1 DC gain, integrating phase | 60 dB | 76.3 dB | 75.4 dB | 76.3 dB | ota1 extracted |
+| ota1 gain, outputs at vcm +/- 0.4 V | 70 dB | 74.5 dB | 74.0 dB | 71.5 dB | ota1 extracted |
+| ota1 phase margin, phase 2 / phase 1 | 60 deg | 89.1 / 78.2 | 89.4 / 79.6 | 89.0 / 78.1 | ota1 extracted |
+| ota1 common-mode phase margin, phase 2 / phase 1 | 60 deg | 87.0 / 81.6 | 87.0 / 82.1 | 87.3 / 82.2 | ota1 extracted |
+| ota2 phase margin, phase 2 / phase 1 | 60 deg | 89.8 / 89.2 | 90.0 / 89.5 | 89.7 / 89.0 | schematic |
+| ota2 common-mode phase margin, phase 2 / phase 1 | 60 deg | 87.7 / 83.6 | 88.2 / 82.6 | 87.8 / 84.5 | schematic |
+| Bias start-up after 1.71 V | 20 us | 0.71 us | 2.60 us | 1.04 us | schematic |
+| Clock non-overlap gap | 2 ns | 2.81 ns | 3.78 ns | 2.43 ns | schematic |
+| Delayed-phase fall | 1 ns | 1.53 ns | 2.12 ns | 1.31 ns | schematic |
+| Offset spread at zero input, 8 mismatch samples | reported | 0.23% FS | | | integrator1 extracted |
+| Comparator offset spread, 30 samples | reported | 10.0 mV | | | schematic |
+| ota1 offset spread in integrator1, 30 samples | reported | 1.69 mV | | | integrator1 extracted |
+| Step settling, summing node at p2 fall (integrator1.toml) | 1.8 mV | 0.169 mV | 0.291 mV | 0.140 mV | integrator1 extracted |
+| SNDR, -3 dBFS, model | 84 dB | not built | not built | not built | |
+| Model against transistors, DC level | 0.5% FS | not built | not built | not built | |
 
-The verdict of that run is SIGNOFF OPEN: every row that is built is met, and
-the open items are listed in `signoff/pending` and in section 5.
+signoff prints these rows as met on the schematic, because every bench
+also holds blocks that are not drawn. The verdict of that run is SIGNOFF
+OPEN: every row that is built is met, and the open items are listed in
+`signoff/pending` and in section 5. `signoff run signoff/integrator1.toml`
+ends SIGNOFF PASS, with no DRC error, an LVS match of integrator1 and ota1,
+its settling row met and the planted layout fault caught.
 
 ## 3. Use
 
-The netlists, the synthesised logic and its SPICE are built from source by
-`make`. One command simulates the whole modulator at the typical corner at
+The netlists, the synthesised logic and its SPICE, and the layout of the
+first integrator are built from source by `make`. One command simulates the whole modulator at the typical corner at
 +0.5 FS and prints its decoded level (level_fs), the level error and the total
 power:
 
@@ -76,48 +85,54 @@ The tests run as CI runs them with:
     make test
 
 `.ci/run` installs what it uses, builds everything, runs `make test`, runs
-`signoff run signoff/modulator.toml` whole and prints `signoff/pending`.
+`signoff run` whole on each configuration in `signoff/` and prints
+`signoff/pending`. Longer runs outside CI are `make long-tt` (a 1344-cycle
+sine record, about two hours), `make crossings` (block benches at the corner
+crossings) and `make plots` (the layout picture).
 
 ## 4. Tools
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is
-signed off. It also needs ngspice, xschem, Yosys and the sky130A PDK under
-`$PDK_ROOT`, and Python 3 with NumPy and pytest.
+signed off. It also needs ngspice, xschem, Magic, KLayout, Yosys and the
+sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest.
 
-The wall time of each bench in the sign-off run of `.ci/run` on a fresh clone
-(2026-12-23), with up to eight benches at a time on eight cores, is given in
-the following table. The figures of that run equal those of section 2.
+The wall time of each bench in the sign-off run of 2026-12-23 at 14:10 UTC,
+with up to eight benches at a time on eight cores and one long simulation
+beside them, is given in the following table.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dc (whole circuit, 192 cycles) | 5.3 min | 6.5 min | 5.6 min |
-| transfer (three levels at once) | 5.7 min | | |
-| offset (8 samples at tt) | 4.0 to 5.8 min | | |
-| clkgen | 22 s | 21 s | 22 s |
-| startup | 6 s | 6 s | 7 s |
-| ota1, ota2, noise | 1 s or less each | 1 s or less each | 1 s or less each |
+| dc (whole circuit, 192 cycles) | 11.8 min | 13.7 min | 11.6 min |
+| transfer (three levels at once) | 12.2 min | | |
+| offset (8 samples at tt) | 8.2 to 12.2 min | | |
+| clkgen | 29 s | 28 s | 29 s |
+| startup | 7 s | 7 s | 9 s |
+| comparator (30 samples at tt) | 12 to 14 s each | | |
+| ota1, ota2, noise, ota1_offset | 3 s or less each | 3 s or less each | 3 s or less each |
 
-The sign-off step took 10 minutes and the whole of `.ci/run` about 12. One
-whole-circuit transient of 192 cycles at tt, alone on the machine, took
-4 min 28 s on one thread (`make sim-tt`), within the 6 minutes that the
-architecture, section 5, allows.
+The spec step of that run took 20 minutes. One whole-circuit transient of 192
+cycles at tt on the extraction of integrator1 took 8 min 50 s (`make
+sim-tt`, with three to five other simulations running, so not alone), against the 6 minutes that the
+architecture, section 5, allows. The whole of `.ci/run` on a fresh clone
+has not been timed on a fresh clone at this commit.
 
 ## 5. Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
 prints: the loop model and its SNDR rows, the model-against-transistors
-agreement, the logic bench and flow, the layout of the first integrator, the
-four planted faults, ota1's gain over its swing at ff_hot, and two findings
-of the block runs (comparator resolution in the whole-circuit decks, and the
-leakage of the kit's delay cell at ss and 125 C).
+agreement, the logic bench and flow, the planted model and logic faults,
+ota1's gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB against
+70 dB), and the solver error of the whole-circuit decks at the default
+tolerances over long records.
 
 ## 6. Repository
 
 | Folder | Content |
 |---|---|
 | xschem/ | leaf schematics and symbols |
-| spice/ | integrators and top level |
+| spice/ | integrators, their switch and capacitor networks, and top level |
+| layout/ | Magic script of the first integrator and its ota1 cell |
 | rtl/ | dsm_ctrl |
 | flow/ | synthesis script and the gate-netlist to SPICE generator |
 | benches/ | ngspice decks and their scripts |
