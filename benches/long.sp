@@ -7,8 +7,8 @@
 .include $ROOT/benches/modulator_drive.inc
 
 * With the default trtol the record's in-band residual was four times the
-* ideal loop's, from the solver alone; trtol=1 brings it to the ideal loop's
-* at 2.5 times the run time, which only this bench can afford.
+* ideal loop's, from the solver alone. trtol=1 brings it near the ideal
+* loop's at 2.5 times the run time, which only this bench can afford.
 .option klu trtol=1
 
 .control

@@ -147,8 +147,9 @@ circuit was built, are given in the following table.
        cycle 1248, with rst_n high, because ngspice mis-solved the kit
        flip-flops at the default reltol.
      - high
-     - None fits the CPU budget. trtol=1 removes the solver's excess
-       in-band residual at 2.5 times the run time, so the long bench runs at
+     - None found. trtol=1 removes the solver's excess in-band residual at
+       2.5 times the run time but still gave an int_rst pulse to 92% of the
+       supply at cycle 1284 of a -3 dBFS record. The long bench runs at
        trtol=1 and the sign-off decks keep the defaults. Every whole-circuit
        record fails on int_rst above 10% of the supply after the release or
        on dout unequal to y. Listed in signoff/pending.

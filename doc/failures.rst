@@ -207,9 +207,11 @@ at -3 dBFS int_rst rose to 66 mV at cycle 1133 with no reset asserted, where
 the earlier circuit had pulsed to the supply near cycle 1141. method=gear took
 1.6 times as long and left the residual at 0.0016. trtol=1 brought it to
 0.00036 at 2.5 times the run time. reltol=3e-4 and reltol=1e-4 were stopped
-before they finished. The long bench now runs at trtol=1, and the sign-off
+before they finished. At -3 dBFS, trtol=1 gave a residual of 0.00049 but
+int_rst pulsed to 92% of the supply at cycle 1284, so trtol=1 cures the
+residual and not the flip-flops. The long bench runs at trtol=1, the sign-off
 decks keep the defaults because the CPU budget cannot carry 2.5 times on
-every whole-circuit run (signoff/pending).
+every whole-circuit run, and the flip-flop pulse is open (signoff/pending).
 
 2.12 Comparator offset search range
 -----------------------------------

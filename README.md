@@ -123,8 +123,9 @@ Everything not met or not built yet is listed in `signoff/pending`, which CI
 prints: the loop model and its SNDR rows, the model-against-transistors
 agreement, the logic bench and flow, the planted model and logic faults,
 ota1's gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB against
-70 dB), and the solver error of the whole-circuit decks at the default
-tolerances over long records.
+70 dB), the mis-solved flip-flops that long whole-circuit records still show
+at the default tolerances and at trtol=1 (so `make long-tt` fails its record
+check), and the run time of one whole-circuit transient on the extraction.
 
 ## 6. Repository
 
