@@ -115,7 +115,10 @@ The spec step of that run took 20 minutes. One whole-circuit transient of 192
 cycles at tt on the extraction of integrator1 took 8 min 50 s (`make
 sim-tt`, with three to five other simulations running, so not alone), against the 6 minutes that the
 architecture, section 5, allows. The whole of `.ci/run` on a fresh clone
-has not been timed on a fresh clone at this commit.
+(2026-12-23, 15:30 UTC) took 33.5 minutes, of which the spec step of the
+modulator took 32 minutes, with other simulations running beside it for its
+first half. It ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for the
+modulator, with exit code 0.
 
 ## 5. Open items
 
