@@ -12,9 +12,9 @@ export TMPDIR := /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout plots test signoff sim-tt long-tt crossings clean
+.PHONY: all netlists rtl layout merged plots test signoff sim-tt long-tt crossings clean
 
-all: netlists rtl layout
+all: netlists rtl layout merged
 
 netlists: $(NETLISTS)
 
@@ -61,6 +61,15 @@ layout:
 	@test -s build/layout/integrator1.gds && test -s build/layout/ota1.gds \
 	    || { tail -20 build/layout/magic.log; exit 1; }
 
+# The whole-circuit benches simulate integrator1 from Magic's extraction with
+# its parallel fingers merged; signoff holds it to the schematic and to
+# Magic's capacitance (the extracted key in signoff/modulator.toml).
+merged: netlists layout
+	signoff extract signoff/integrator1.toml integrator1
+	@mkdir -p build/merged
+	$(PYTHON) benches/merge_fingers.py build/extracted/integrator1.spice \
+	    build/merged/integrator1.spice
+
 plots: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/integrator1.gds integrator1 \
 	    doc/plots/integrator1_layout.png
@@ -83,7 +92,8 @@ sim-tt: all
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py
 
-# 1344 cycles of a -3 dBFS sine at tt, outside CI; about two hours on one thread
+# 1344 cycles of a -3 dBFS sine at tt, outside CI, at reltol=1e-4; over three
+# hours on one thread
 long-tt: all
 	@mkdir -p build/long
 	printf '%s\n' 'include = "signoff/modulator.toml"' '[[bench]]' 'name    = "long"' \

@@ -6,10 +6,12 @@
 .param level = 0
 .include $ROOT/benches/modulator_drive.inc
 
-* With the default trtol the record's in-band residual was four times the
-* ideal loop's, from the solver alone. trtol=1 brings it near the ideal
-* loop's at 2.5 times the run time, which only this bench can afford.
-.option klu trtol=1
+* At the default tolerances, and at trtol=1, the kit flip-flops of dsm_ctrl
+* were now and then mis-solved past about 1100 cycles and pulsed int_rst
+* (design failures, section 2.11). reltol=1e-4 kept such a record clean on
+* the schematic at about 3.4 times the run time, which only this bench can
+* afford.
+.option klu reltol=1e-4
 
 .control
 * 0.318 V a side is 0.707 of the 0.45 V a side of full scale. 250 Hz is

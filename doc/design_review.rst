@@ -121,9 +121,15 @@ circuit was built, are given in the following table.
        run could exceed the 6 minutes of the CPU budget.
      - medium
      - Each step that adds devices is timed on one whole-circuit run before
-       the next is built. A slow run is made cheaper in the bench first.
-     - Wall time of the dc bench at tt on the extraction of integrator1
-       (section 2), and CI's total in the README.
+       the next is built. The flat extraction took 8 min 50 s with other
+       simulations running; the saved nodes were already the fewest, and a
+       higher timestep ceiling saved 2 to 6%, so the whole-circuit benches
+       simulate integrator1 from the extraction with its parallel fingers
+       merged (``make merged``, signoff's ``extracted`` key): 4 min 13 s
+       alone on one thread at tt (design failures, section 2.5).
+     - Wall time of the dc bench at tt alone (``signoff sim
+       signoff/modulator.toml dc --corner tt``, 2026-12-23, 18:43 UTC), and
+       CI's total in the README.
    * - R12
      - Once integrator1 is drawn, a deck that instances ota1 gets neither
        integrator1's network nor its extracted net loads, so the ota1 phase

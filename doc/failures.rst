@@ -154,7 +154,24 @@ The first 192-cycle transient at tt took 7 min 17 s on one thread, with
 other simulations running beside it, against a budget of 6 minutes. KLU cut
 each step by a third and a 100 ns ceiling between edges removed half of the
 flat-region steps, and the clock edge corners of 2.4 added a little back. The
-final deck takes 4 min 28 s alone on one thread (README).
+final deck took 4 min 28 s alone on one thread on the first schematic.
+
+With integrator1 drawn, its flat extraction keeps every finger (208 devices
+against the schematic's 98), and one run took 8 min 50 s with three to five
+other simulations beside it. The whole-circuit benches now simulate
+integrator1 from that extraction with its parallel fingers merged
+(``benches/merge_fingers.py``, run by ``make merged``: 54 MOS and 8 MIM
+devices, dummies with every terminal on one net dropped, wiring capacitance
+summed for each pair of nets), under signoff's ``extracted`` key, which holds
+it to the schematic by LVS. With about seven simulations running, the dc bench
+took 502 s of CPU on the merged netlist against 574 s on the flat one. Alone
+on one thread it takes 4 min 13 s (252 s of CPU; ``signoff sim
+signoff/modulator.toml dc --corner tt``, 2026-12-23, 18:39 to 18:43 UTC),
+within the 6 minutes of the CPU budget. A higher ceiling saves little: 200 ns
+and 500 ns in place of 100 ns cut the CPU time by 2% and 6% and moved the
+decoded level by 0.05% FS (scratch copies of the dc deck, 20:20 to 20:40
+UTC, six simulations at once), because four fifths of the 309 timepoints of
+a cycle lie within 20 ns of the two clock edges. The ceiling stays at 100 ns.
 
 2.6 Whole-circuit record checks
 -------------------------------

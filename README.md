@@ -87,7 +87,7 @@ The tests run as CI runs them with:
 `.ci/run` installs what it uses, builds everything, runs `make test`, runs
 `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`. Longer runs outside CI are `make long-tt` (a 1344-cycle
-sine record, about two hours), `make crossings` (block benches at the corner
+sine record at reltol=1e-4, over three hours), `make crossings` (block benches at the corner
 crossings) and `make plots` (the layout picture).
 
 ## 4. Tools
