@@ -92,8 +92,8 @@ sim-tt: all
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py
 
-# 1344 cycles of a -3 dBFS sine at tt, outside CI, at reltol=1e-4; over three
-# hours on one thread
+# 1344 cycles of a -3 dBFS sine at tt, outside CI, at reltol=1e-4; its first
+# run did not finish within the 240 minutes below
 long-tt: all
 	@mkdir -p build/long
 	printf '%s\n' 'include = "signoff/modulator.toml"' '[[bench]]' 'name    = "long"' \

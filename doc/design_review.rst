@@ -153,14 +153,19 @@ circuit was built, are given in the following table.
        cycle 1248, with rst_n high, because ngspice mis-solved the kit
        flip-flops at the default reltol.
      - high
-     - None found. trtol=1 removes the solver's excess in-band residual at
-       2.5 times the run time but still gave an int_rst pulse to 92% of the
-       supply at cycle 1284 of a -3 dBFS record. The long bench runs at
-       trtol=1 and the sign-off decks keep the defaults. Every whole-circuit
-       record fails on int_rst above 10% of the supply after the release or
-       on dout unequal to y. Listed in signoff/pending.
-     - ``make long-tt`` (1344 cycles at -3 dBFS, recorded in the datasheet),
-       and the record checks of the dc, transfer and offset benches.
+     - reltol=1e-4 for the long bench, which kept a 1300-cycle record clean
+       at 3.4 times the run time. trtol=1 and extra timepoints at the clock
+       edges did not cure it (pulses at cycles 1284, 1165 and 1120);
+       reltol=3e-4 gave one clean record at 1.56 times, which is too few to
+       show a cure, because the event comes and goes with small changes of
+       the circuit or the timepoints (design failures, section 2.11). The
+       sign-off decks keep the defaults, since 1.6 to 3.4 times their run
+       time exceeds the CPU budget, and every whole-circuit record fails on
+       int_rst above 10% of the supply after the release or on dout unequal
+       to y. Listed in signoff/pending.
+     - ``make long-tt`` (1344 cycles at -3 dBFS, recorded in the datasheet,
+       section 6.1), and the record checks of the dc, transfer and offset
+       benches.
    * - R15
      - The ota1 and ota2 benches built their own copy of the integrator
        network (Cs1 and Ci1 units of 15.66 um against 15.7 um in the

@@ -220,15 +220,37 @@ Records of 1344 cycles with a sine at tt (``benches/long.sp``, scratch copies
 with one option changed each) were decoded against the ideal loop on the same
 tone. At the default tolerances the in-band residual was 0.0019 FS rms at
 -9 dBFS and 0.0022 FS rms at -3 dBFS, against 0.00042 for the ideal loop, and
-at -3 dBFS int_rst rose to 66 mV at cycle 1133 with no reset asserted, where
-the earlier circuit had pulsed to the supply near cycle 1141. method=gear took
-1.6 times as long and left the residual at 0.0016. trtol=1 brought it to
-0.00036 at 2.5 times the run time. reltol=3e-4 and reltol=1e-4 were stopped
-before they finished. At -3 dBFS, trtol=1 gave a residual of 0.00049 but
-int_rst pulsed to 92% of the supply at cycle 1284, so trtol=1 cures the
-residual and not the flip-flops. The long bench runs at trtol=1, the sign-off
-decks keep the defaults because the CPU budget cannot carry 2.5 times on
-every whole-circuit run, and the flip-flop pulse is open (signoff/pending).
+at -3 dBFS int_rst pulsed to the supply near cycles 1141 and 1248 with no
+reset asserted. method=gear took 1.6 times as long and left the residual at
+0.0016. trtol=1 brought it to 0.00036 at 2.5 times the run time, but at
+-3 dBFS int_rst pulsed to 92% of the supply at cycle 1284, so trtol=1 cures
+the residual and not the flip-flops.
+
+On the merged extraction of integrator1 the -3 dBFS record was run again
+(started between 18:45 and 19:12 UTC on 2026-12-23, five to seven
+simulations at once). At the default tolerances it stayed clean: int_rst
+peaked at 3.7% of the supply, as in every clean record, dout equalled y in
+every cycle, and the residual was 0.0016.
+Extra timepoints at the logic's own clock edges, as corners of the bench
+clock every 0.1, 0.05 and 0.025 ns between 0.9 and 1.7 ns of each edge, gave
+a clean record at 0.1 ns (residual 0.0014) but whole-cycle int_rst pulses at cycles 1165 and
+1120 at 0.05 and 0.025 ns, with residuals of 0.0065 and 0.0049. reltol=3e-4
+stayed clean with a residual of 0.00089 at 1.56 times the CPU time.
+chgtol=1e-16 was stopped after 1 h 50 min of CPU, 2.8 times the default
+record's, because it could no longer be the cheaper cure; method=gear was
+stopped after 23 minutes. Whether a record stays clean turns on small
+changes of the circuit or of the timepoints (the schematic failed at the
+defaults and the merged extraction did not; corners every 0.1 ns passed and
+every 0.05 ns failed), and every event seen fell after about 1100 cycles. One clean record therefore shows
+little, and reltol=3e-4 has only one. reltol=1e-4, which kept the record
+clean on the schematic at 3.4 times the run time (2026-12-23, before the
+layout), is the setting of the long bench, which only this bench can afford.
+The sign-off decks keep the defaults, because 1.6 to 3.4 times the 4 min
+13 s of a whole-circuit run exceeds the 6 minutes of the CPU budget; every
+whole-circuit record fails on int_rst above 10% of the supply after the
+release or on dout unequal to y, so a mis-solve fails the run and can't pass
+as a figure. The logs of the runs of this paragraph were lost in a restart of
+the machine; the figures were read from their post logs before it.
 
 2.12 Comparator offset search range
 -----------------------------------
@@ -237,3 +259,37 @@ The comparator bench searched for its offset between -20 and +20 mV. Under
 mismatch one of 30 samples lay at -21.4 mV, the search ended at its limit,
 the delay measurement that overdrives the input by 1 mV past the offset found
 no decision, and the run gave no figure. The search now spans +/-100 mV.
+
+2.13 Whole-circuit runs past signoff's time-out in CI
+-----------------------------------------------------
+
+The CI run on a fresh clone of 2026-12-23, 23:16 UTC, took 63 minutes and
+ended SIGNOFF FAIL for the modulator: dc at all three corners, transfer and
+five of the eight offset samples did not finish within signoff's 30 minutes
+a run. Ten whole-circuit ngspice processes ran at once, with ``make
+long-tt`` beside them. On this machine the runs slow each other down far
+more than their count suggests: with six at once each dc run took 19 to 20
+minutes against 4 min 13 s alone (design failures, section 2.5), and the
+four offset samples of the second wave took over 20 minutes each. CI's time
+is therefore set by the CPU time of all its whole-circuit runs (14 of about
+4 minutes each alone), not by the cores. Not fixed yet: each run must get
+cheaper, or fewer whole-circuit runs must carry the same rows (the next
+step's agreement command can take its record from the dc run at each corner
+instead of three runs of its own). Raising the benches' time-out would only
+lengthen CI. Listed in signoff/pending.
+
+2.14 Mismatch on the merged netlist
+-----------------------------------
+
+In the same CI run ota1's input-referred offset spread over 30 samples read
+4.11 mV on the merged extraction of integrator1, against 1.69 mV on the flat
+extraction (sign-off run of 14:10 UTC). The merged netlist gives each group
+of fingers one instance with m (m=10 for the sinks), and the likely cause is
+that the kit's mismatch is drawn once for each instance, so ten fingers
+share one draw sized for one finger instead of ten independent draws. This
+was not checked in the model files. The two offset rows that hold
+integrator1 (ota1_offset_sigma and offset_sigma; the comparator's is not
+affected) are reported, not bound, but their figures on the merged netlist
+read high. Not fixed yet: the
+mismatch benches need the flat extraction, or merged devices whose mismatch
+scales with their total area. Listed in signoff/pending.

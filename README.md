@@ -73,8 +73,9 @@ its settling row met and the planted layout fault caught.
 
 ## 3. Use
 
-The netlists, the synthesised logic and its SPICE, and the layout of the
-first integrator are built from source by `make`. One command simulates the whole modulator at the typical corner at
+The netlists, the synthesised logic and its SPICE, the layout of the first
+integrator and its extraction with the parallel fingers merged (which the
+whole-circuit benches simulate) are built from source by `make`. One command simulates the whole modulator at the typical corner at
 +0.5 FS and prints its decoded level (level_fs), the level error and the total
 power:
 
@@ -87,7 +88,7 @@ The tests run as CI runs them with:
 `.ci/run` installs what it uses, builds everything, runs `make test`, runs
 `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`. Longer runs outside CI are `make long-tt` (a 1344-cycle
-sine record at reltol=1e-4, over three hours), `make crossings` (block benches at the corner
+sine record at reltol=1e-4, more than four hours), `make crossings` (block benches at the corner
 crossings) and `make plots` (the layout picture).
 
 ## 4. Tools
@@ -112,13 +113,16 @@ beside them, is given in the following table.
 | ota1, ota2, noise, ota1_offset | 3 s or less each | 3 s or less each | 3 s or less each |
 
 The spec step of that run took 20 minutes. One whole-circuit transient of 192
-cycles at tt on the extraction of integrator1 took 8 min 50 s (`make
-sim-tt`, with three to five other simulations running, so not alone), against the 6 minutes that the
-architecture, section 5, allows. The whole of `.ci/run` on a fresh clone
-(2026-12-23, 15:30 UTC) took 33.5 minutes, of which the spec step of the
-modulator took 32 minutes, with other simulations running beside it for its
-first half. It ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for the
-modulator, with exit code 0.
+cycles at tt now takes 4 min 13 s alone on one thread, with integrator1 from
+its extraction with the parallel fingers merged (`make sim-tt`, 2026-12-23,
+18:43 UTC), against the 6 minutes that the architecture, section 5, allows.
+The whole of `.ci/run` on a fresh clone (2026-12-23, 23:16 UTC, with `make
+long-tt` running beside it) took 63 minutes and ended SIGNOFF PASS for
+integrator1 and SIGNOFF FAIL for the modulator: dc at every corner, transfer
+and five of the eight offset samples did not finish within signoff's 30
+minutes a run, because on this machine whole-circuit runs slow each other
+down 4.6 times or more when several run at once. CI is therefore red until
+the whole-circuit runs get cheaper or fewer (signoff/pending, ci_time).
 
 ## 5. Open items
 
@@ -126,9 +130,9 @@ Everything not met or not built yet is listed in `signoff/pending`, which CI
 prints: the loop model and its SNDR rows, the model-against-transistors
 agreement, the logic bench and flow, the planted model and logic faults,
 ota1's gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB against
-70 dB), the mis-solved flip-flops that long whole-circuit records still show
-at the default tolerances and at trtol=1 (so `make long-tt` fails its record
-check), and the run time of one whole-circuit transient on the extraction.
+70 dB), and the kit flip-flops that long whole-circuit records can still
+mis-solve at the default tolerances, which the sign-off decks keep (their
+record checks fail any such run), `make long-tt`, whose first run at reltol=1e-4 did not finish within its 240 minutes, CI's time (whole-circuit runs past signoff's 30 minutes a run, so CI is red), and the offset spreads on the merged netlist, which read high because merged fingers likely share one mismatch draw.
 
 ## 6. Repository
 
