@@ -9,10 +9,12 @@
 #   MOS   fingers with the same model, gate, bulk, length, width and the same
 #         pair of drain and source nets (in either order) become one device
 #         with m = fingers; each terminal keeps its total junction area and
-#         perimeter, shared out over the m fingers. Dummies with all four
-#         terminals on one net are dropped.
-#   MIM   units with the same plates and size become one device with m.
-#         Dummy units with both plates on one net are dropped.
+#         perimeter, shared out over the m fingers. The kit scales each
+#         device's mismatch by its parameter mult (mf for a MIM), not by m,
+#         so mult = m keeps the mismatch of the fingers' total area. Dummies
+#         with all four terminals on one net are dropped.
+#   MIM   units with the same plates and size become one device with m and
+#         mf = m. Dummy units with both plates on one net are dropped.
 #   C     wiring capacitors between the same two nets are summed.
 #
 # Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
@@ -76,9 +78,9 @@ def merge(lines):
         ad, pd = (v / m for v in g[low])
         as_, ps = (v / m for v in g[high]) if high != low else (ad, pd)
         out.append(f"XM{n} {low} {gate} {high} {bulk} {model} "
-                   f"ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g} w={w} l={l} m={m}")
+                   f"ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g} w={w} l={l} mult={m} m={m}")
     for n, ((top, bottom, model, w, l), m) in enumerate(mim.items()):
-        out.append(f"XC{n} {top} {bottom} {model} w={w} l={l} m={m}")
+        out.append(f"XC{n} {top} {bottom} {model} w={w} l={l} mf={m} m={m}")
     for n, ((a, b), c) in enumerate(wires.items()):
         out.append(f"Cw{n} {a} {b} {c:.6g}")
     out.append(footer[0].rstrip())

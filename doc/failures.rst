@@ -283,13 +283,12 @@ lengthen CI. Listed in signoff/pending.
 
 In the same CI run ota1's input-referred offset spread over 30 samples read
 4.11 mV on the merged extraction of integrator1, against 1.69 mV on the flat
-extraction (sign-off run of 14:10 UTC). The merged netlist gives each group
-of fingers one instance with m (m=10 for the sinks), and the likely cause is
-that the kit's mismatch is drawn once for each instance, so ten fingers
-share one draw sized for one finger instead of ten independent draws. This
-was not checked in the model files. The two offset rows that hold
-integrator1 (ota1_offset_sigma and offset_sigma; the comparator's is not
-affected) are reported, not bound, but their figures on the merged netlist
-read high. Not fixed yet: the
-mismatch benches need the flat extraction, or merged devices whose mismatch
-scales with their total area. Listed in signoff/pending.
+extraction (sign-off run of 14:10 UTC). The merged netlist gave each group
+of fingers one instance with m (m=10 for the sinks), and the kit's models
+scale each device's mismatch by its parameter mult (mf for a MIM unit), not
+by m, so ten fingers shared one draw sized for a single finger.
+``benches/merge_fingers.py`` now writes mult = m (mf = m for the MIM units)
+beside m. The ota1_offset bench at tt then read 1.47 mV over the same 30
+samples (``signoff sim signoff/modulator.toml ota1_offset --corner tt``,
+2026-12-24, 00:23 UTC). The offset bench of the whole modulator has not been
+rerun since.

@@ -29,6 +29,7 @@ def test_fingers_in_either_orientation_become_one_device():
     wide = [d for w, d in sizes if w == "2"][0]
     p = dict(w.split("=") for w in wide[6:])
     assert p["m"] == "3"
+    assert p["mult"] == "3"                    # mismatch of the total area
     # outp holds 0.58 + 0.58 + 0.58 um2 of diffusion, tail 1.16 + 0.58 + 0.58
     areas = {wide[1]: float(p["ad"]) * 3, wide[3]: float(p["as"]) * 3}
     assert areas["outp"] == pytest.approx(1.74)
@@ -39,7 +40,7 @@ def test_shorted_dummies_go_and_mim_units_merge():
     lines = merged()
     assert not [d for d in instances(lines, "XM") if d[1] == d[2] == d[3] == d[4]]
     mim = instances(lines, "XC")
-    assert len(mim) == 1 and mim[0][1:3] == ["outp", "vss"] and mim[0][-1] == "m=2"
+    assert len(mim) == 1 and mim[0][1:3] == ["outp", "vss"] and mim[0][-2:] == ["mf=2", "m=2"]
 
 
 def test_wiring_capacitance_is_summed_per_pair():

@@ -132,7 +132,7 @@ agreement, the logic bench and flow, the planted model and logic faults,
 ota1's gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB against
 70 dB), and the kit flip-flops that long whole-circuit records can still
 mis-solve at the default tolerances, which the sign-off decks keep (their
-record checks fail any such run), `make long-tt`, whose first run at reltol=1e-4 did not finish within its 240 minutes, CI's time (whole-circuit runs past signoff's 30 minutes a run, so CI is red), and the offset spreads on the merged netlist, which read high because merged fingers likely share one mismatch draw.
+record checks fail any such run), `make long-tt`, whose first run at reltol=1e-4 did not finish within its 240 minutes, and CI's time (whole-circuit runs past signoff's 30 minutes a run, so CI is red).
 
 ## 6. Repository
 
