@@ -267,16 +267,19 @@ The CI run on a fresh clone of 2026-12-23, 23:16 UTC, took 63 minutes and
 ended SIGNOFF FAIL for the modulator: dc at all three corners, transfer and
 five of the eight offset samples did not finish within signoff's 30 minutes
 a run. Ten whole-circuit ngspice processes ran at once, with ``make
-long-tt`` beside them. On this machine the runs slow each other down far
-more than their count suggests: with six at once each dc run took 19 to 20
-minutes against 4 min 13 s alone (design failures, section 2.5), and the
-four offset samples of the second wave took over 20 minutes each. CI's time
-is therefore set by the CPU time of all its whole-circuit runs (14 of about
-4 minutes each alone), not by the cores. Not fixed yet: each run must get
-cheaper, or fewer whole-circuit runs must carry the same rows (the next
-step's agreement command can take its record from the dc run at each corner
-instead of three runs of its own). Raising the benches' time-out would only
-lengthen CI. Listed in signoff/pending.
+long-tt`` beside them. The machine had been restarted at about 20:04 UTC,
+and after the restart one whole-circuit run was far slower even alone: the
+dc bench at tt, alone on one thread (``signoff sim signoff/modulator.toml dc
+--corner tt``, started 2026-12-24 at 00:25 UTC), had not finished after
+18 min 48 s of CPU and was stopped, where the same deck took 4 min 13 s
+before the restart (section 2.5), and six dc runs at once took 19 to 20
+minutes each. So the time-outs come mostly from a slower machine, not from
+the runs slowing each other down; the cause of the slower machine was not
+found. Not fixed yet: CI is to be rerun on a machine that runs the dc bench
+in its usual time, and its whole-circuit runs made cheaper or fewer where
+they can (the next step's agreement command can take its record from the dc
+run at each corner instead of three runs of its own). Raising the benches'
+time-out would only lengthen CI. Listed in signoff/pending.
 
 2.14 Mismatch on the merged netlist
 -----------------------------------

@@ -120,9 +120,10 @@ The whole of `.ci/run` on a fresh clone (2026-12-23, 23:16 UTC, with `make
 long-tt` running beside it) took 63 minutes and ended SIGNOFF PASS for
 integrator1 and SIGNOFF FAIL for the modulator: dc at every corner, transfer
 and five of the eight offset samples did not finish within signoff's 30
-minutes a run, because on this machine whole-circuit runs slow each other
-down 4.6 times or more when several run at once. CI is therefore red until
-the whole-circuit runs get cheaper or fewer (signoff/pending, ci_time).
+minutes a run. After a restart of the machine at about 20:04 UTC one dc run
+alone took over 18 minutes of CPU against 4 min 13 s before it, so the
+time-outs come mostly from a slower machine. CI is red until it is rerun at
+the machine's usual speed (signoff/pending, ci_time).
 
 ## 5. Open items
 
