@@ -19,7 +19,6 @@
 #
 # Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
 
-import collections
 import sys
 
 
@@ -30,9 +29,7 @@ def params(words):
 
 def merge(lines):
     header, footer = [], []
-    mos = collections.OrderedDict()
-    mim = collections.OrderedDict()
-    wires = collections.OrderedDict()
+    mos, mim, wires = {}, {}, {}
     for line in lines:
         words = line.split()
         if not words or line.startswith("*"):
@@ -58,14 +55,16 @@ def merge(lines):
             if drain == gate == source == bulk:
                 continue
             p = params(words[6:])
-            low, high = sorted((drain, source))
-            key = (model, gate, bulk, low, high, p["w"], p["l"])
-            group = mos.setdefault(key, {"m": 0, low: [0.0, 0.0], high: [0.0, 0.0]})
+            # the lower-named end of each finger is written as its drain
+            ends = [(drain, p["ad"], p["pd"]), (source, p["as"], p["ps"])]
+            if source < drain:
+                ends.reverse()
+            key = (model, gate, bulk, ends[0][0], ends[1][0], p["w"], p["l"])
+            group = mos.setdefault(key, {"m": 0, "ends": [[0.0, 0.0], [0.0, 0.0]]})
             group["m"] += 1
-            group[drain][0] += float(p["ad"])
-            group[drain][1] += float(p["pd"])
-            group[source][0] += float(p["as"])
-            group[source][1] += float(p["ps"])
+            for total, (_, area, perimeter) in zip(group["ends"], ends):
+                total[0] += float(area)
+                total[1] += float(perimeter)
         else:
             sys.exit(f"merge_fingers: line not understood: {line.strip()}")
     if len(header) != 1 or len(footer) != 1:
@@ -75,8 +74,7 @@ def merge(lines):
            header[0].rstrip()]
     for n, ((model, gate, bulk, low, high, w, l), g) in enumerate(mos.items()):
         m = g["m"]
-        ad, pd = (v / m for v in g[low])
-        as_, ps = (v / m for v in g[high]) if high != low else (ad, pd)
+        (ad, pd), (as_, ps) = ((area / m, perimeter / m) for area, perimeter in g["ends"])
         out.append(f"XM{n} {low} {gate} {high} {bulk} {model} "
                    f"ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g} w={w} l={l} mult={m} m={m}")
     for n, ((top, bottom, model, w, l), m) in enumerate(mim.items()):
@@ -89,7 +87,7 @@ def merge(lines):
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit(__doc__ or "usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
     with open(sys.argv[1]) as src:
         text = src.read()
     if "\n+" in text:
