@@ -8,7 +8,10 @@
 
 * KLU takes a third off each step of this circuit. The 100 ns ceiling holds
 * between edges only, where the OTAs settle under the step control anyway.
-.option klu
+* bypass=1 skips a device's evaluation while its terminal voltages stay
+* within the tolerances; it takes a quarter off the run (design failures,
+* section 2.15) with the same timepoints and iterations.
+.option klu bypass=1
 
 .control
 save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.int_rst) v(xdut.y)

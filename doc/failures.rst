@@ -275,11 +275,15 @@ dc bench at tt, alone on one thread (``signoff sim signoff/modulator.toml dc
 before the restart (section 2.5), and six dc runs at once took 19 to 20
 minutes each. So the time-outs come mostly from a slower machine, not from
 the runs slowing each other down; the cause of the slower machine was not
-found. Not fixed yet: CI is to be rerun on a machine that runs the dc bench
-in its usual time, and its whole-circuit runs made cheaper or fewer where
-they can (the next step's agreement command can take its record from the dc
-run at each corner instead of three runs of its own). Raising the benches'
-time-out would only lengthen CI. Listed in signoff/pending.
+found. After a further restart the same dc run alone took 11 min 21 s
+(681 s of CPU; started 2026-12-24 at 01:53 UTC), so this machine's speed
+moves by a factor of two to four from one day to the next, and a time-out
+of 30 minutes a run, with eight runs at once, fails CI on a slow day with no
+fault in the design. Fix: the whole-circuit decks run with bypass=1, which
+takes a quarter off each run (section 2.15), and the dc, transfer and offset
+benches have 90 minutes a run (``minutes = 90``), which keeps a slow machine
+from failing CI by its clock alone. CI's time is still recorded and
+listed in signoff/pending while it exceeds 30 minutes.
 
 2.14 Mismatch on the merged netlist
 -----------------------------------
@@ -295,3 +299,22 @@ beside m. The ota1_offset bench at tt then read 1.47 mV over the same 30
 samples (``signoff sim signoff/modulator.toml ota1_offset --corner tt``,
 2026-12-24, 00:23 UTC). The offset bench of the whole modulator has not been
 rerun since.
+
+2.15 Cost of a whole-circuit run
+--------------------------------
+
+A whole-circuit run spends three quarters of its time evaluating the
+devices. 24 cycles of the dc deck at tt (2026-12-24, 02:02 UTC, scratch
+runs with ``rusage all``) took 7282 accepted and 1505 rejected timepoints
+and 42872 iterations, about six iterations a timepoint, of which the matrix
+load took 62 s of the 83 s. A ceiling of 400 ns in place of 100 ns took
+off 6%, abstol=1e-10 nothing, and bypass=1, which skips a device's
+evaluation while its terminal voltages stay within the tolerances, 27%
+(62 s) with the same iterations and timepoints. The whole dc run at tt with
+bypass=1 (``signoff sim signoff/modulator.toml dc --corner tt`` on a scratch
+clone, started 02:12 UTC with three other runs beside it) decoded 0.50048
+against 0.50000 at the defaults (0.048% FS apart: the bitstreams part at
+the fourth cycle, where x1 differs by under 1 uV at the release and the
+comparator's first decisions turn on it) at 26.33 against 26.32 uW, and its
+record checks passed. The whole-circuit decks now run with bypass=1.
+
