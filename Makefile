@@ -92,12 +92,12 @@ sim-tt: all
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py
 
-# 1344 cycles of a -3 dBFS sine at tt, outside CI, at reltol=1e-4; its first
-# run did not finish within the 240 minutes below
+# 1344 cycles of a -3 dBFS sine at tt, outside CI, at reltol=3e-4 and
+# bypass=1; about two hours alone on one thread
 long-tt: all
 	@mkdir -p build/long
 	printf '%s\n' 'include = "signoff/modulator.toml"' '[[bench]]' 'name    = "long"' \
-	    'deck    = "benches/long.sp"' 'post    = "python3 benches/long_post.py"' 'minutes = 240' \
+	    'deck    = "benches/long.sp"' 'post    = "python3 benches/long_post.py"' 'minutes = 360' \
 	    > build/long/long.toml
 	signoff sim build/long/long.toml long --corner tt | tee build/long/long-tt.txt
 

@@ -9,9 +9,11 @@
 * At the default tolerances, and at trtol=1, the kit flip-flops of dsm_ctrl
 * were now and then mis-solved past about 1100 cycles and pulsed int_rst
 * (design failures, section 2.11). reltol=1e-4 kept such a record clean on
-* the schematic at about 3.4 times the run time, which only this bench can
-* afford.
-.option klu reltol=1e-4
+* the schematic at about 3.4 times the run time, but did not finish within
+* four hours on the merged extraction; reltol=3e-4 kept it clean on the
+* merged extraction at 1.6 times, and is this bench's setting, with the
+* sign-off decks' bypass=1 (design failures, section 2.15).
+.option klu bypass=1 reltol=3e-4
 
 .control
 * 0.318 V a side is 0.707 of the 0.45 V a side of full scale. 250 Hz is

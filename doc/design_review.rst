@@ -126,10 +126,15 @@ circuit was built, are given in the following table.
        higher timestep ceiling saved 2 to 6%, so the whole-circuit benches
        simulate integrator1 from the extraction with its parallel fingers
        merged (``make merged``, signoff's ``extracted`` key): 4 min 13 s
-       alone on one thread at tt (design failures, section 2.5).
+       alone on one thread at tt (design failures, section 2.5). On a
+       slower day the same run took 11 min 21 s alone, and the decks now run
+       with bypass=1, a quarter less CPU at the same timepoints (design
+       failures, section 2.15).
      - Wall time of the dc bench at tt alone (``signoff sim
-       signoff/modulator.toml dc --corner tt``, 2026-12-23, 18:43 UTC), and
-       CI's total in the README.
+       signoff/modulator.toml dc --corner tt``, 2026-12-23, 18:43 UTC, and
+       2026-12-24, 01:53 UTC), 24-cycle runs with ``rusage all``, and CI's
+       total in the README (40 min 37 s on 2026-12-24, listed in
+       signoff/pending while over 30 minutes).
    * - R12
      - Once integrator1 is drawn, a deck that instances ota1 gets neither
        integrator1's network nor its extracted net loads, so the ota1 phase

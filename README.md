@@ -36,16 +36,17 @@ The ports of the IP are listed in the following table.
 ## 2. Results
 
 The results below were printed by the sign-off run
-`signoff run signoff/modulator.toml` of 2026-12-23 at 14:10 UTC, with the
-first integrator simulated from its extraction wherever a bench holds it. The
+`signoff run signoff/modulator.toml` inside `.ci/run` on a fresh clone of
+2026-12-24 at 02:26 UTC, with the first integrator simulated from its
+extraction with the parallel fingers merged wherever a bench holds it. The
 datasheet (`doc/datasheet.rst`) gives the source of each figure, the drawn
 integrator's own configuration and the runs outside CI. The rows are listed
 in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Decoded level at +0.5 FS, error | within 1.5% FS | 0.000% | 0.000% | 0.000% | integrator1 extracted |
-| Decoded levels at -0.7, 0, +0.7 FS, worst error | 1.5% FS at tt | 0.000% | | | integrator1 extracted |
+| Decoded level at +0.5 FS, error | within 1.5% FS | 0.048% | 0.000% | 0.000% | integrator1 extracted |
+| Decoded levels at -0.7, 0, +0.7 FS, worst error | 1.5% FS at tt | 0.048% | | | integrator1 extracted |
 | Total power | 36 uW at tt | 26.3 uW | 17.0 uW | 42.2 uW | integrator1 extracted |
 | In-band input noise, 1 to 500 Hz (estimate from .noise) | 20 uVrms | 13.4 uV | 11.4 uV | 15.9 uV | integrator1 extracted |
 | ota1 DC gain, integrating phase | 60 dB | 76.3 dB | 75.4 dB | 76.3 dB | ota1 extracted |
@@ -57,9 +58,9 @@ in the following table.
 | Bias start-up after 1.71 V | 20 us | 0.71 us | 2.60 us | 1.04 us | schematic |
 | Clock non-overlap gap | 2 ns | 2.81 ns | 3.78 ns | 2.43 ns | schematic |
 | Delayed-phase fall | 1 ns | 1.53 ns | 2.12 ns | 1.31 ns | schematic |
-| Offset spread at zero input, 8 mismatch samples | reported | 0.23% FS | | | integrator1 extracted |
+| Offset spread at zero input, 8 mismatch samples | reported | 0.19% FS | | | integrator1 extracted |
 | Comparator offset spread, 30 samples | reported | 10.0 mV | | | schematic |
-| ota1 offset spread in integrator1, 30 samples | reported | 1.69 mV | | | integrator1 extracted |
+| ota1 offset spread in integrator1, 30 samples | reported | 1.47 mV | | | integrator1 extracted |
 | Step settling, summing node at p2 fall (integrator1.toml) | 1.8 mV | 0.169 mV | 0.291 mV | 0.140 mV | integrator1 extracted |
 | SNDR, -3 dBFS, model | 84 dB | not built | not built | not built | |
 | Model against transistors, DC level | 0.5% FS | not built | not built | not built | |
@@ -98,32 +99,34 @@ The project needs `signoff`, the sign-off command installed on this machine
 signed off. It also needs ngspice, xschem, Magic, KLayout, Yosys and the
 sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest.
 
-The wall time of each bench in the sign-off run of 2026-12-23 at 14:10 UTC,
-with up to eight benches at a time on eight cores and one long simulation
-beside them, is given in the following table.
+The wall time of each bench in the sign-off run inside `.ci/run` on a fresh
+clone of 2026-12-24 at 02:26 UTC, with up to eight benches at a time on eight
+cores (ten ngspice processes, as transfer runs its three levels at once),
+with a 1344-cycle long record beside them throughout, a second one until
+02:29 UTC and a dc run until 02:38 UTC, is given in the following table. The times
+were read from the run folders' file times.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dc (whole circuit, 192 cycles) | 11.8 min | 13.7 min | 11.6 min |
-| transfer (three levels at once) | 12.2 min | | |
-| offset (8 samples at tt) | 8.2 to 12.2 min | | |
-| clkgen | 29 s | 28 s | 29 s |
-| startup | 7 s | 7 s | 9 s |
-| comparator (30 samples at tt) | 12 to 14 s each | | |
-| ota1, ota2, noise, ota1_offset | 3 s or less each | 3 s or less each | 3 s or less each |
+| dc (whole circuit, 192 cycles) | 22.3 min | 24.9 min | 20.9 min |
+| transfer (three levels at once) | 23.6 min | | |
+| offset (8 samples at tt) | 22.4 to 23.9 min (first four), 15.5 to 16.6 min (last four) | | |
+| clkgen | 1.5 min | | |
+| other block benches | under 1.5 min each | | |
 
-The spec step of that run took 20 minutes. One whole-circuit transient of 192
-cycles at tt now takes 4 min 13 s alone on one thread, with integrator1 from
-its extraction with the parallel fingers merged (`make sim-tt`, 2026-12-23,
-18:43 UTC), against the 6 minutes that the architecture, section 5, allows.
-The whole of `.ci/run` on a fresh clone (2026-12-23, 23:16 UTC, with `make
-long-tt` running beside it) took 63 minutes and ended SIGNOFF PASS for
-integrator1 and SIGNOFF FAIL for the modulator: dc at every corner, transfer
-and five of the eight offset samples did not finish within signoff's 30
-minutes a run. After a restart of the machine at about 20:04 UTC one dc run
-alone took over 18 minutes of CPU against 4 min 13 s before it, so the
-time-outs come mostly from a slower machine. CI is red until it is rerun at
-the machine's usual speed (signoff/pending, ci_time).
+The whole of `.ci/run` took 40 min 37 s (2437 s to the end of the modulator's
+sign-off; the build and tests 17 s, integrator1's configuration 97 s) and
+ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for the modulator. Its
+whole-circuit runs went in two waves, so CI takes about two whole-circuit
+runs under load. On this machine one whole-circuit run of 192 cycles at tt
+alone on one thread took 4 min 13 s on 2026-12-23 at 18:43 UTC and 11 min
+21 s at the defaults on 2026-12-24 at 01:53 UTC (`signoff sim
+signoff/modulator.toml dc --corner tt`), so the machine's speed moves by a
+factor of two to four between days; the CPU budget of the architecture,
+section 5, is 6 minutes. The decks run with bypass=1, a quarter less CPU
+(design failures, section 2.15), and each whole-circuit run may take 90
+minutes, so that a slow machine does not fail CI by its clock alone. CI's
+time above 30 minutes is listed in `signoff/pending` (ci_time).
 
 ## 5. Open items
 
