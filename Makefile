@@ -93,7 +93,8 @@ crossings: netlists layout
 	$(PYTHON) benches/crossings.py
 
 # 1344 cycles of a -3 dBFS sine at tt, outside CI, at reltol=3e-4 and
-# bypass=1; about two hours alone on one thread
+# bypass=1; 60 min of CPU at reltol=3e-4 on a fast day, two hours or more
+# on a slow one (datasheet, section 6.1)
 long-tt: all
 	@mkdir -p build/long
 	printf '%s\n' 'include = "signoff/modulator.toml"' '[[bench]]' 'name    = "long"' \

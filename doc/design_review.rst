@@ -158,14 +158,17 @@ circuit was built, are given in the following table.
        cycle 1248, with rst_n high, because ngspice mis-solved the kit
        flip-flops at the default reltol.
      - high
-     - reltol=1e-4 for the long bench, which kept a 1300-cycle record clean
-       at 3.4 times the run time. trtol=1 and extra timepoints at the clock
-       edges did not cure it (pulses at cycles 1284, 1165 and 1120);
-       reltol=3e-4 gave one clean record at 1.56 times, which is too few to
-       show a cure, because the event comes and goes with small changes of
-       the circuit or the timepoints (design failures, section 2.11). The
-       sign-off decks keep the defaults, since 1.6 to 3.4 times their run
-       time exceeds the CPU budget, and every whole-circuit record fails on
+     - The long bench runs at reltol=3e-4 with bypass=1. reltol=1e-4 kept a
+       1300-cycle record clean on the schematic at 3.4 times the run time,
+       but its 1344-cycle record on the extraction did not finish within
+       the bench's 240 minutes on this machine. trtol=1 and extra
+       timepoints at the clock edges did not cure it (pulses at cycles
+       1284, 1165 and 1120); reltol=3e-4 gave one clean record at 1.56
+       times, which is too few to show a cure, because the event comes and
+       goes with small changes of the circuit or the timepoints (design
+       failures, section 2.11). The sign-off decks keep the default
+       tolerances with bypass=1, since 1.6 to 3.4 times their run time
+       exceeds the CPU budget, and every whole-circuit record fails on
        int_rst above 10% of the supply after the release or on dout unequal
        to y. Listed in signoff/pending.
      - ``make long-tt`` (1344 cycles at -3 dBFS, recorded in the datasheet,
