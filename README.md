@@ -133,6 +133,19 @@ model will add one whole-circuit run at each corner, which fits in the
 second wave (six runs now), and the model bench its block runs; CI's time is
 to be measured again when they come.
 
+The same `.ci/run` on a fresh clone of 2026-12-24 at 06:44 UTC, held to two
+cores with `taskset -c 0,1` (signoff then runs two benches at a time, as on
+a machine of two cores) and with a 1344-cycle long record on a third core,
+took 49 min 3 s: the build and tests 13 s, integrator1's configuration
+112 s, the modulator's sign-off 2942 s, ending SIGNOFF PASS and SIGNOFF
+OPEN with the same figures (dc_level 0.0481 %FS, power 26.33 uW at tt). Its
+dc runs took 5.8 and 6.3 minutes at tt and ss_cold and 12.7 at ff_hot,
+which shared the two cores with the three transfer levels (15 minutes
+together), and its offset samples 4.8 to 6.9 minutes each. The fourteen
+whole-circuit runs are about 77 minutes of CPU, so on two cores CI exceeds
+the 30 minutes that it aims at; this stands open in `signoff/pending`
+(`ci_time_two_cores`).
+
 ## 5. Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
