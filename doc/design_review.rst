@@ -166,7 +166,9 @@ circuit was built, are given in the following table.
        the bench's 240 minutes on this machine. trtol=1 and extra
        timepoints at the clock edges did not cure it (pulses at cycles
        1284, 1165 and 1120); reltol=3e-4 gave one clean record at 1.56
-       times, which is too few to show a cure, because the event comes and
+       times without bypass, and with bypass=1 the make target's record
+       failed at cycle 1151 (2026-12-24, 06:44 UTC), so one clean record
+       is too few to show a cure, because the event comes and
        goes with small changes of the circuit or the timepoints (design
        failures, section 2.11). The sign-off decks keep the default
        tolerances with bypass=1, since 1.6 to 3.4 times their run time

@@ -252,6 +252,20 @@ release or on dout unequal to y, so a mis-solve fails the run and can't pass
 as a figure. The logs of the runs of this paragraph were lost in a restart of
 the machine; the figures were read from their post logs before it.
 
+The first record of ``make long-tt`` that finished, at reltol=3e-4 with
+bypass=1 on the merged extraction (2026-12-24, 06:44 to 07:50 UTC, alone
+on one core, 3957 s of CPU), failed its check: int_rst rose to 97.4% of
+the supply for 2.7 ns at the rising clock edge of cycle 1151, with rst_n
+high and the synchroniser's first input tied high, so the second flip-flop's
+output dropped for an instant while its input and output were both high.
+dout equalled y in every cycle and the residual was 0.00073 FS rms. The
+same record without bypass had been clean, so bypass=1, which skips a
+device's evaluation while its terminals move within the tolerances, may
+help the latch to flip, or the event has only moved again; the cause is
+not settled. Fix: none yet; the long bench's setting is chosen again from
+the records listed in the datasheet, section 6.1, and both rows stay in
+signoff/pending.
+
 2.12 Comparator offset search range
 -----------------------------------
 
