@@ -266,6 +266,27 @@ not settled. Fix: none yet; the long bench's setting is chosen again from
 the records listed in the datasheet, section 6.1, and both rows stay in
 signoff/pending.
 
+The same setting rerun with the second synchroniser flip-flop's inner nodes
+saved (08:00 UTC) and with every inner node of both flip-flops saved (08:01
+UTC) repeated the event at the same timepoint, so the runs are
+deterministic, and showed what happens. With the clock low, the slave latch
+of the second flip-flop (xn_4_, a kit dfrtp_1) holds a high on its storage
+node a_1108_47#, through its feedback pair to the supply, while both of its
+pass devices are off. In the first accepted timepoint after the breakpoint
+at the start of cycle 1151 (a step of 0.20 ns, with the bench clock just
+starting to rise and clk_logic still at 0 V), that node fell from 1.80 to
+0.12 V and the latch's other node rose from 0 to 1.40 V: the solution had
+moved to the latch's other stable state in one step, with no device in the
+cell driving it. The latch held the wrong state until clk_logic rose 0.9 ns
+later and the slave's pass gate restored it from the master, which never
+moved; Q fell to 0.03 V and int_rst rose meanwhile. The first flip-flop, in
+the same state, did not move. The charge on these nodes is a few fC, below
+ngspice's charge tolerance (chgtol, 1e-14 C by default), which is the likely
+reason why the truncation error test accepts such a jump, and why the event
+comes and goes with small changes of the timepoints. Records with a lower
+chgtol and with a shunt conductance on every node (rshunt) were started at
+09:05 UTC to test that reading (datasheet, section 6.1).
+
 2.12 Comparator offset search range
 -----------------------------------
 
