@@ -146,6 +146,16 @@ whole-circuit runs are about 77 minutes of CPU, so on two cores CI exceeds
 the 30 minutes that it aims at; this stands open in `signoff/pending`
 (`ci_time_two_cores`).
 
+The last `.ci/run` on a fresh clone (2026-12-24 at 09:46 UTC, commit
+8c9c819), held to four cores with `taskset -c 2,4,5,7` while four
+1344-cycle long records ran on four other cores, took 29 min 12 s: the
+build and tests 13 s, integrator1's configuration 47 s (SIGNOFF PASS), the
+modulator's sign-off 1753 s (SIGNOFF OPEN, 17 of 28 items passed, the rest
+the rows of the loop model, the agreement, the logic bench and the flow,
+which are not built yet), with the same figures. Its dc runs took 5.7 to
+6.4 minutes, its offset samples 4.6 to 5.5, and the transfer command 28
+minutes, its levels sharing the four cores with the other benches.
+
 ## 5. Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
