@@ -7,13 +7,13 @@
 .include $ROOT/benches/modulator_drive.inc
 
 * At the default tolerances, and at trtol=1, the kit flip-flops of dsm_ctrl
-* were now and then mis-solved past about 1100 cycles and pulsed int_rst
-* (design failures, section 2.11). reltol=1e-4 kept such a record clean on
-* the schematic at about 3.4 times the run time, but did not finish within
-* four hours on the merged extraction; reltol=3e-4 kept it clean on the
-* merged extraction at 1.6 times, and is this bench's setting, with the
-* sign-off decks' bypass=1 (design failures, section 2.15).
-.option klu bypass=1 reltol=3e-4
+* were now and then mis-solved past about 1100 cycles and pulsed int_rst:
+* the slave latch of a synchroniser flip-flop jumped to its other state in
+* one timepoint with its clock low (design failures, section 2.11). At
+* reltol=3e-4 with bypass=1 the event came back at cycle 1151 in every run;
+* rshunt=1e12 (1 pS from every node to ground) removed it at 1.10 times the
+* CPU time, and is this bench's setting with them.
+.option klu bypass=1 reltol=3e-4 rshunt=1e12
 
 .control
 * 0.318 V a side is 0.707 of the 0.45 V a side of full scale. 250 Hz is
