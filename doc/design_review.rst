@@ -160,21 +160,20 @@ circuit was built, are given in the following table.
        cycle 1248, with rst_n high, because ngspice mis-solved the kit
        flip-flops at the default reltol.
      - high
-     - The long bench runs at reltol=3e-4 with bypass=1. reltol=1e-4 kept a
-       1300-cycle record clean on the schematic at 3.4 times the run time,
-       but its 1344-cycle record on the extraction did not finish within
-       the bench's 240 minutes on this machine. trtol=1 and extra
-       timepoints at the clock edges did not cure it (pulses at cycles
-       1284, 1165 and 1120); reltol=3e-4 gave one clean record at 1.56
-       times without bypass, and with bypass=1 the make target's record
-       failed at cycle 1151 (2026-12-24, 06:44 UTC), so one clean record
-       is too few to show a cure, because the event comes and
-       goes with small changes of the circuit or the timepoints (design
-       failures, section 2.11). The sign-off decks keep the default
-       tolerances with bypass=1, since 1.6 to 3.4 times their run time
-       exceeds the CPU budget, and every whole-circuit record fails on
-       int_rst above 10% of the supply after the release or on dout unequal
-       to y. Listed in signoff/pending.
+     - The slave latch of the second synchroniser flip-flop jumps to its
+       other state in one timepoint with its clock low, a solution that the
+       truncation error test accepts because the nodes' charge is below
+       chgtol (design failures, section 2.11). The long bench runs at
+       reltol=3e-4 with bypass=1 and rshunt=1e12: that setting without
+       rshunt failed three times at cycle 1151, and with it gave a clean
+       record at 1.10 times the CPU time (2026-12-24, 09:05 UTC).
+       chgtol=1e-15 also cured it at 2.3 times. trtol=1, extra timepoints
+       at the clock edges and reltol=3e-4 with bypass=1 did not. One clean
+       record is little where the event turns on small changes of the
+       timepoints. The sign-off decks keep the default tolerances with
+       bypass=1 (their 1344-cycle record was clean) and fail on int_rst
+       above 10% of the supply after the release or on dout unequal to y;
+       rshunt for them waits on a CI run. Listed in signoff/pending.
      - ``make long-tt`` (1344 cycles at -3 dBFS, recorded in the datasheet,
        section 6.1), and the record checks of the dc, transfer and offset
        benches.

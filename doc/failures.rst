@@ -285,7 +285,15 @@ ngspice's charge tolerance (chgtol, 1e-14 C by default), which is the likely
 reason why the truncation error test accepts such a jump, and why the event
 comes and goes with small changes of the timepoints. Records with a lower
 chgtol and with a shunt conductance on every node (rshunt) were started at
-09:05 UTC to test that reading (datasheet, section 6.1).
+09:05 UTC to test that reading (datasheet, section 6.1). At the setting
+that had failed three times at cycle 1151, rshunt=1e12 (1 pS from every
+node to ground, which ties the cell's floating stack nodes, seen at 0.73
+and 1.39 V, to a definite conductance) gave a clean record at 1.10 times
+the CPU time; chgtol=1e-15 gave a clean record at the sign-off setting at
+2.3 times. Fix: the long bench runs at reltol=3e-4 with bypass=1 and
+rshunt=1e12. The sign-off decks keep the default tolerances with bypass=1,
+whose 1344-cycle record was clean, and their record checks; rshunt=1e12
+for them waits on a CI run that measures its cost (signoff/pending).
 
 2.12 Comparator offset search range
 -----------------------------------

@@ -89,7 +89,7 @@ The tests run as CI runs them with:
 `.ci/run` installs what it uses, builds everything, runs `make test`, runs
 `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`. Longer runs outside CI are `make long-tt` (a 1344-cycle
-sine record at reltol=3e-4 with bypass=1, about 66 minutes alone on one core on 2026-12-24), `make crossings` (block benches at the corner
+sine record at reltol=3e-4 with bypass=1 and rshunt=1e12, about 73 minutes alone on one core on 2026-12-24), `make crossings` (block benches at the corner
 crossings) and `make plots` (the layout picture).
 
 ## 4. Tools
@@ -165,9 +165,8 @@ ota1's gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB against
 70 dB), the kit flip-flops that long whole-circuit records can still
 mis-solve at the default tolerances, which the sign-off decks keep (their
 record checks fail any such run), CI's time when held to two cores
-(49 min 3 s against 30), and the record of `make long-tt`, whose only
-finished run (2026-12-24, 06:44 UTC) failed its check with a 2.7 ns
-int_rst pulse at cycle 1151.
+(49 min 3 s against 30). The record of `make long-tt` at its setting
+(reltol=3e-4, bypass=1, rshunt=1e12) was clean (datasheet, section 6.1).
 
 ## 6. Repository
 
