@@ -170,10 +170,10 @@ circuit was built, are given in the following table.
        chgtol=1e-15 also cured it at 2.3 times. trtol=1, extra timepoints
        at the clock edges and reltol=3e-4 with bypass=1 did not. One clean
        record is little where the event turns on small changes of the
-       timepoints. The sign-off decks keep the default tolerances with
-       bypass=1 (their 1344-cycle record was clean) and fail on int_rst
-       above 10% of the supply after the release or on dout unequal to y;
-       rshunt for them waits on a CI run. Listed in signoff/pending.
+       timepoints. The sign-off decks run at the default tolerances with
+       bypass=1 and rshunt=1e12 (CI green on a fresh clone, 10:29 UTC) and
+       fail on int_rst above 10% of the supply after the release or on dout
+       unequal to y. Listed in signoff/pending.
      - ``make long-tt`` (1344 cycles at -3 dBFS, recorded in the datasheet,
        section 6.1), and the record checks of the dc, transfer and offset
        benches.

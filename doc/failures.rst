@@ -291,9 +291,11 @@ node to ground, which ties the cell's floating stack nodes, seen at 0.73
 and 1.39 V, to a definite conductance) gave a clean record at 1.10 times
 the CPU time; chgtol=1e-15 gave a clean record at the sign-off setting at
 2.3 times. Fix: the long bench runs at reltol=3e-4 with bypass=1 and
-rshunt=1e12. The sign-off decks keep the default tolerances with bypass=1,
-whose 1344-cycle record was clean, and their record checks; rshunt=1e12
-for them waits on a CI run that measures its cost (signoff/pending).
+rshunt=1e12, and the whole-circuit sign-off decks (dc, transfer, offset) at
+the default tolerances with bypass=1 and rshunt=1e12, with their record
+checks kept. The CI run on a fresh clone of 10:29 UTC with them was green
+(README, section 4). The row stays in signoff/pending while the cure rests
+on one record.
 
 2.12 Comparator offset search range
 -----------------------------------

@@ -37,7 +37,7 @@ The ports of the IP are listed in the following table.
 
 The results below were printed by the sign-off run
 `signoff run signoff/modulator.toml` inside `.ci/run` on a fresh clone of
-2026-12-24 at 05:36 UTC (the same figures as the green run of 02:26 UTC), with the first integrator simulated from its
+2026-12-24 at 10:29 UTC, with the whole-circuit decks at rshunt=1e12 (held to five cores), with the first integrator simulated from its
 extraction with the parallel fingers merged wherever a bench holds it. The
 datasheet (`doc/datasheet.rst`) gives the source of each figure, the drawn
 integrator's own configuration and the runs outside CI. The rows are listed
@@ -45,8 +45,8 @@ in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Decoded level at +0.5 FS, error | within 1.5% FS | 0.048% | 0.000% | 0.000% | integrator1 extracted |
-| Decoded levels at -0.7, 0, +0.7 FS, worst error | 1.5% FS at tt | 0.048% | | | integrator1 extracted |
+| Decoded level at +0.5 FS, error | within 1.5% FS | -0.048% | 0.000% | 0.048% | integrator1 extracted |
+| Decoded levels at -0.7, 0, +0.7 FS, worst error | 1.5% FS at tt | 0.096% | | | integrator1 extracted |
 | Total power | 36 uW at tt | 26.3 uW | 17.0 uW | 42.2 uW | integrator1 extracted |
 | In-band input noise, 1 to 500 Hz (estimate from .noise) | 20 uVrms | 13.4 uV | 11.4 uV | 15.9 uV | integrator1 extracted |
 | ota1 DC gain, integrating phase | 60 dB | 76.3 dB | 75.4 dB | 76.3 dB | ota1 extracted |
@@ -58,7 +58,7 @@ in the following table.
 | Bias start-up after 1.71 V | 20 us | 0.71 us | 2.60 us | 1.04 us | schematic |
 | Clock non-overlap gap | 2 ns | 2.81 ns | 3.78 ns | 2.43 ns | schematic |
 | Delayed-phase fall | 1 ns | 1.53 ns | 2.12 ns | 1.31 ns | schematic |
-| Offset spread at zero input, 8 mismatch samples | reported | 0.19% FS | | | integrator1 extracted |
+| Offset spread at zero input, 8 mismatch samples | reported | 0.18% FS | | | integrator1 extracted |
 | Comparator offset spread, 30 samples | reported | 10.0 mV | | | schematic |
 | ota1 offset spread in integrator1, 30 samples | reported | 1.47 mV | | | integrator1 extracted |
 | Step settling, summing node at p2 fall (integrator1.toml) | 1.8 mV | 0.169 mV | 0.291 mV | 0.140 mV | integrator1 extracted |
@@ -156,14 +156,24 @@ which are not built yet), with the same figures. Its dc runs took 5.7 to
 6.4 minutes, its offset samples 4.6 to 5.5, and the transfer command 28
 minutes, its levels sharing the four cores with the other benches.
 
+After the whole-circuit decks gained rshunt=1e12 (design failures, section
+2.11), `.ci/run` on a fresh clone of 2026-12-24 at 10:29 UTC, held to five
+cores with `taskset -c 2,3,4,5,7` while three long records ran on other
+cores, took 26 min 11 s: the build and tests 13 s, integrator1's
+configuration 49 s (SIGNOFF PASS), the modulator's sign-off 1572 s (SIGNOFF
+OPEN, 17 of 28 items passed, the rest not built yet). Its dc runs took 6.3
+to 7.4 minutes, its offset samples 5.9 to 7.2 and its transfer levels 6.9
+to 19.9, with eight ngspice processes on the machine most of the time.
+The figures of section 2 are from this run.
+
 ## 5. Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
 prints: the loop model and its SNDR rows, the model-against-transistors
 agreement, the logic bench and flow, the planted model and logic faults,
 ota1's gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB against
-70 dB), the kit flip-flops that long whole-circuit records can still
-mis-solve at the default tolerances, which the sign-off decks keep (their
+70 dB), the kit flip-flops that long whole-circuit records mis-solved
+before the decks gained rshunt=1e12, a cure that rests on one record (their
 record checks fail any such run), CI's time when held to two cores
 (49 min 3 s against 30). The record of `make long-tt` at its setting
 (reltol=3e-4, bypass=1, rshunt=1e12) was clean (datasheet, section 6.1).
