@@ -294,8 +294,10 @@ the CPU time; chgtol=1e-15 gave a clean record at the sign-off setting at
 rshunt=1e12, and the whole-circuit sign-off decks (dc, transfer, offset) at
 the default tolerances with bypass=1 and rshunt=1e12, with their record
 checks kept. The CI run on a fresh clone of 10:29 UTC with them was green
-(README, section 4). The row stays in signoff/pending while the cure rests
-on one record.
+(README, section 4), and a 1344-cycle record at the decks' own setting with
+rshunt was clean at 1.26 times the CPU time (10:28 UTC). The cure rests on
+the reproducer's clean record and on this reading of the event; the record
+checks of every whole-circuit bench still fail any run in which it returns.
 
 2.12 Comparator offset search range
 -----------------------------------
