@@ -202,7 +202,8 @@ At the default reltol of 1e-3 the comparator bench's decisions within about
 1 mV were set by the Newton tolerance on the latch nodes, and at the default
 trtol the clkgen bench stepped across cell edges and read edge times up to
 0.5 ns off at ss_cold. The comparator bench sets reltol = 1e-5 and the clkgen
-bench trtol = 1. The whole-circuit decks keep the defaults (signoff/pending).
+bench trtol = 1. The whole-circuit decks keep the default reltol and trtol
+(section 2.11 gives their solver options).
 
 2.10 False operating point in the noise bench
 ---------------------------------------------
@@ -244,8 +245,8 @@ defaults and the merged extraction did not; corners every 0.1 ns passed and
 every 0.05 ns failed), and every event seen fell after about 1100 cycles. One clean record therefore shows
 little, and reltol=3e-4 has only one. reltol=1e-4, which kept the record
 clean on the schematic at 3.4 times the run time (2026-12-23, before the
-layout), is the setting of the long bench, which only this bench can afford.
-The sign-off decks keep the defaults, because 1.6 to 3.4 times the 4 min
+layout), was then made the setting of the long bench, which only this bench
+can afford. The sign-off decks then kept the defaults, because 1.6 to 3.4 times the 4 min
 13 s of a whole-circuit run exceeds the 6 minutes of the CPU budget; every
 whole-circuit record fails on int_rst above 10% of the supply after the
 release or on dout unequal to y, so a mis-solve fails the run and can't pass
@@ -255,16 +256,15 @@ the machine; the figures were read from their post logs before it.
 The first record of ``make long-tt`` that finished, at reltol=3e-4 with
 bypass=1 on the merged extraction (2026-12-24, 06:44 to 07:50 UTC, alone
 on one core, 3957 s of CPU), failed its check: int_rst rose to 97.4% of
-the supply for 2.7 ns at the rising clock edge of cycle 1151, with rst_n
+the supply for 2.7 ns at the start of cycle 1151, with rst_n
 high and the synchroniser's first input tied high, so the second flip-flop's
 output dropped for an instant while its input and output were both high.
 dout equalled y in every cycle and the residual was 0.00073 FS rms. The
 same record without bypass had been clean, so bypass=1, which skips a
 device's evaluation while its terminals move within the tolerances, may
 help the latch to flip, or the event has only moved again; the cause is
-not settled. Fix: none yet; the long bench's setting is chosen again from
-the records listed in the datasheet, section 6.1, and both rows stay in
-signoff/pending.
+not settled by this record; the next paragraphs give the cause and the
+fix.
 
 The same setting rerun with the second synchroniser flip-flop's inner nodes
 saved (08:00 UTC) and with every inner node of both flip-flops saved (08:01

@@ -146,7 +146,7 @@ whole-circuit runs are about 77 minutes of CPU, so on two cores CI exceeds
 the 30 minutes that it aims at; this stands open in `signoff/pending`
 (`ci_time_two_cores`).
 
-The last `.ci/run` on a fresh clone (2026-12-24 at 09:46 UTC, commit
+A `.ci/run` on a fresh clone (2026-12-24 at 09:46 UTC, commit
 8c9c819), held to four cores with `taskset -c 2,4,5,7` while four
 1344-cycle long records ran on four other cores, took 29 min 12 s: the
 build and tests 13 s, integrator1's configuration 47 s (SIGNOFF PASS), the
