@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout merged plots test signoff sim-tt long-tt crossings clean
+.PHONY: all netlists rtl layout merged plots test signoff sim-tt long-tt sine-tt crossings clean
 
 all: netlists rtl layout merged
 
@@ -45,7 +45,7 @@ build/rtl/dsm_ctrl.v: rtl/dsm_ctrl.sv flow/synth.ys build/lib/tt.lib
 
 build/rtl/dsm_ctrl.spice: build/rtl/dsm_ctrl.v flow/gates_to_spice.py
 	$(PYTHON) flow/gates_to_spice.py $< $(CELL_SPICE) \
-	    --ports "clk rst_n y dout int_rst int_rstb" -o $@
+	    --ports "clk rst_n y dout valid int_rst int_rstb" -o $@
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -101,6 +101,15 @@ long-tt: all
 	    'deck    = "benches/long.sp"' 'post    = "python3 benches/long_post.py"' 'minutes = 360' \
 	    > build/long/long.toml
 	signoff sim build/long/long.toml long --corner tt | tee build/long/long-tt.txt
+
+# a -3 dBFS sine on bin 2 of a 4096-cycle record at tt, outside CI; about
+# two hours of CPU
+sine-tt: all
+	@mkdir -p build/sine
+	printf '%s\n' 'include = "signoff/modulator.toml"' '[[bench]]' 'name    = "sine"' \
+	    'deck    = "benches/sine.sp"' 'post    = "python3 benches/sine_post.py"' 'minutes = 480' \
+	    > build/sine/sine.toml
+	signoff sim build/sine/sine.toml sine --corner tt | tee build/sine/sine-tt.txt
 
 clean:
 	rm -rf build

@@ -6,26 +6,19 @@
 .param level = 0.5
 .include $ROOT/benches/modulator_drive.inc
 
-* KLU takes a third off each step of this circuit. The 100 ns ceiling holds
-* between edges only, where the OTAs settle under the step control anyway.
-* bypass=1 skips a device's evaluation while its terminal voltages stay
-* within the tolerances; it takes a quarter off the run (design failures,
-* section 2.15) with the same timepoints and iterations.
-* rshunt=1e12 (1 pS from every node to ground) keeps ngspice from moving a
-* kit flip-flop's latch to its other state in one timepoint, which long
-* records showed at the default tolerances (design failures, section 2.11).
-.option klu bypass=1 rshunt=1e12
+* The 100 ns ceiling holds between edges only, where the OTAs settle under
+* the step control anyway.
 
 .control
-save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.int_rst) v(xdut.y) i(vsupply) v(supply)
-tran 20n 752u 0 100n
+save v(dout) v(valid) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.y) i(vsupply) v(supply)
+tran 20n 775u 0 100n
 
-* power over the decoding window, cycles 64 to 192
+* power over the decoding window, cycles 70 to 198
 let supply_power = -i(vsupply) * v(supply)
-meas tran power_w avg supply_power from=250u to=750u
+meas tran power_w avg supply_power from=273.4375u to=773.4375u
 let power_uw = power_w * 1e6
 echo "power_uw = $&power_uw"
 
-wrdata bits.txt v(dout) v(xdut.x1p)-v(xdut.x1n) v(xdut.int_rst) v(xdut.y)
+wrdata bits.txt v(dout) v(xdut.x1p)-v(xdut.x1n) v(xdut.int_rst) v(xdut.y) v(valid) v(xdut.x2p)-v(xdut.x2n)
 .endc
 .end

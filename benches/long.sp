@@ -12,8 +12,9 @@
 * one timepoint with its clock low (design failures, section 2.11). At
 * reltol=3e-4 with bypass=1 the event came back at cycle 1151 in every run;
 * rshunt=1e12 (1 pS from every node to ground) removed it at 1.10 times the
-* CPU time, and is this bench's setting with them.
-.option klu bypass=1 reltol=3e-4 rshunt=1e12
+* CPU time. The drive file sets bypass and rshunt, and this bench adds the
+* tighter reltol.
+.option reltol=3e-4
 
 .control
 * 0.318 V a side is 0.707 of the 0.45 V a side of full scale. 250 Hz is

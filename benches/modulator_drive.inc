@@ -11,6 +11,17 @@
 .include $ROOT/build/rtl/dsm_ctrl.spice
 
 * ------------------------------------------------------------------------------
+* Solver
+* ------------------------------------------------------------------------------
+* KLU takes a third off each step of this circuit. rshunt=1e12 (1 pS from
+* every node to ground) keeps ngspice from moving a kit flip-flop's latch to
+* its other state in one timepoint, which long records showed at the default
+* tolerances (design failures, section 2.11). Device bypass is left off:
+* with bypass=1 the flip-flops of the settling count dropped to zero in one
+* timepoint ahead of a clock edge (design failures, section 2.16).
+.option klu rshunt=1e12
+
+* ------------------------------------------------------------------------------
 * Sources, clock and reset
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/bench_sources.inc
@@ -53,5 +64,6 @@ rrst      rst_s    rst_n    50
 * ------------------------------------------------------------------------------
 * Modulator
 * ------------------------------------------------------------------------------
-xdut      vdd 0 inp inn vrefp vrefn vcm clk rst_n dout    amploop_dsm
+xdut      vdd 0 inp inn vrefp vrefn vcm clk rst_n dout valid  amploop_dsm
 cwdout    dout     0        20f
+cwvalid   valid    0        20f

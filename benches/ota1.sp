@@ -120,6 +120,7 @@ let ti = -1/i(vinjp) - 1
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
+wrdata loop_phase2.txt tmag tph
 meas ac fc when tmag=1 fall=1
 meas ac phc find tph at=fc
 let gain_db = 20*log10(ac1.a1)
@@ -210,6 +211,7 @@ let ti = -1/i(vinjp) - 1
 let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
+wrdata loop_phase1.txt tmag tph
 meas ac fc when tmag=1 fall=1
 meas ac phc find tph at=fc
 let pm_phase1_deg = 180 + phc

@@ -187,8 +187,10 @@ foreach tramp_value 10u 1m
   let settle = (tbad - tcross) * 1e6
   if $tramp_value < 100u
     set settle_fast = $&settle
+    wrdata ramp_fast.txt vsrc cur_a cur_b cur_n cur_core
   else
     set settle_slow = $&settle
+    wrdata ramp_slow.txt vsrc cur_a cur_b cur_n cur_core
   end
 end
 

@@ -365,3 +365,21 @@ the fourth cycle, where x1 differs by under 1 uV at the release and the
 comparator's first decisions turn on it) at 26.33 against 26.32 uW, and its
 record checks passed. The whole-circuit decks now run with bypass=1.
 
+
+2.16 Device bypass and the settling count
+-----------------------------------------
+
+The first whole-circuit run with the settling count (dc at tt,
+``signoff sim signoff/modulator.toml dc --corner tt``, 2026-12-24, 12:11 UTC)
+failed its record check: valid rose in cycle 76, where dsm_ctrl raises it in
+cycle 70. The same gate netlist alone in ngspice, and both the RTL and the
+gate netlist in Icarus, raised it in cycle 70. A rerun to 80 cycles with the
+count's flip-flops saved showed count bits 0 to 2 falling from 1.8 V to
+0 V in one accepted 0.66 ns timepoint, ahead of the clock edge of cycles
+10 and 13, so the count went from 3 to 1 twice. Runs to 25 cycles with
+bypass=1 at reltol=3e-4 and with chgtol=1e-16 did the same (at cycle 10
+the count read 5 with chgtol). Without bypass the count was right in every
+cycle. Fix: the whole-circuit decks leave bypass off, which gives back the
+27% that it took off a run (section 2.15). The earlier records at bypass=1
+passed their checks, because no flip-flop there toggles after the release
+except dout, whose value the record check compares with y.

@@ -53,17 +53,30 @@ def state_corrected(bits, x1, start=SETTLE_CYCLES, length=WINDOW_CYCLES, a1=A1):
 RELEASE_CYCLES = 8
 # int_rst after the release, as a share of the supply
 RESET_LIMIT = 0.1
+# The benches release rst_n a quarter cycle after the fourth rising edge.
+# dsm_ctrl releases the integrators on the second rising edge after it
+# (cycle 6) and raises valid on the 64th after that.
+VALID_CYCLE = 6 + SETTLE_CYCLES
+RECORD_CYCLES = VALID_CYCLE + WINDOW_CYCLES
 
 
-def decode_record(path, supply, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
-    """Decoded level, bits and x1 (FS) of a whole-circuit bench record.
+class Record:
+    """Bits and states of a whole-circuit record, one value per cycle."""
 
-    The record holds dout, the differential x1, int_rst and the comparator's y,
-    as the benches write them. A record in which the integrators are reset again
-    after their release, or in which dout is not the decision y of its cycle,
-    is no conversion and fails.
+    def __init__(self, bits, x1, x2, valid_cycle):
+        self.bits, self.x1, self.x2, self.valid_cycle = bits, x1, x2, valid_cycle
+
+
+def read_record(path, supply, cycles=RECORD_CYCLES, valid_cycle=VALID_CYCLE):
+    """Bits, x1 and x2 (FS) of a whole-circuit bench record, checked.
+
+    The record holds dout, the differential x1, int_rst, the comparator's y,
+    valid and the differential x2, as the benches write them. A record in
+    which the integrators are reset again after their release, in which dout
+    is not the decision y of its cycle, or in which valid does not rise on
+    the cycle that dsm_ctrl gives and stay high, is no conversion and fails.
     """
-    time, (dout, x1_volts, reset, decision) = waveform.read_wrdata(path, 4)
+    time, (dout, x1_volts, reset, decision, valid, x2_volts) = waveform.read_wrdata(path, 6)
     late = (time > RELEASE_CYCLES * waveform.CLOCK_PERIOD) & (reset > RESET_LIMIT * supply)
     if late.any():
         raise ValueError(f"int_rst asserted at {time[late][0]:.3e} s")
@@ -74,9 +87,26 @@ def decode_record(path, supply, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
     wrong = RELEASE_CYCLES + np.flatnonzero(bits[RELEASE_CYCLES:] != decisions[RELEASE_CYCLES:])
     if wrong.size:
         raise ValueError(f"dout differs from y in {wrong.size} cycles, first {wrong[0]}")
-    # dout of cycle n is y[n]; x1 is read as the cycle starts, before y[n] acts
+    # valid changes on a rising edge, so it is read in mid-cycle
+    flags = waveform.sample_bits(time, valid, supply, cycles, phase=0.5)
+    expected = np.where(np.arange(cycles) >= valid_cycle, 1.0, -1.0)
+    if not np.array_equal(flags, expected):
+        first = np.flatnonzero(flags > 0)
+        raise ValueError(f"valid high first in cycle {first[0] if first.size else None}, "
+                         f"expected {valid_cycle} onwards")
+    # x1[n] and x2[n] are read in phase 1, before y[n] acts
     x1 = waveform.sample_states(time, x1_volts, cycles, phase=0.25) / FULL_SCALE
-    return decode(bits), bits, x1
+    x2 = waveform.sample_states(time, x2_volts, cycles, phase=0.25) / FULL_SCALE
+    return Record(bits, x1, x2, valid_cycle)
+
+
+def decode_record(path, supply):
+    """Decoded level, bits and x1 (FS) of a whole-circuit bench record.
+
+    The window starts on the first cycle with valid high.
+    """
+    record = read_record(path, supply)
+    return decode(record.bits, start=record.valid_cycle), record.bits, record.x1
 
 
 def worst_error(levels, decoded):

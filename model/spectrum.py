@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import numpy as np
+from scipy import signal
 
 from model import decoder
 
@@ -30,3 +31,46 @@ def tone_residual(signal, period_cycles):
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(signal.size)])
     coefficients, *_ = np.linalg.lstsq(basis, signal, rcond=None)
     return float(np.sqrt(np.mean((signal - basis @ coefficients) ** 2))), float(np.hypot(*coefficients[:2]))
+
+
+# Bins either side of a coherent tone that hold its power, per window.
+TONE_BINS = {"hann": 1, "blackmanharris": 3}
+
+
+def coherent_bin(frequency, points, clock=256e3):
+    """The FFT bin nearest `frequency`, made odd so that it shares no factor with 2^k records."""
+    near = int(round(frequency * points / clock))
+    return near if near % 2 else near + 1
+
+
+def sndr_db(samples, tone_bin, band=500.0, clock=256e3, window="blackmanharris"):
+    """In-band signal to noise and distortion of a tone on an exact FFT bin.
+
+    The tone's power is taken from its bin and the bins either side that the
+    window spreads it over. Noise and distortion are every other bin up to
+    `band`, less the same number of bins at DC. Returns the ratio in dB and
+    the tone's amplitude in the samples' unit.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if window not in TONE_BINS:
+        raise ValueError(f"no tone width known for window {window}")
+    if samples.ndim != 1 or samples.size < 64 or not np.all(np.isfinite(samples)):
+        raise ValueError("a finite record of at least 64 samples is needed")
+    points = samples.size
+    spread = TONE_BINS[window]
+    top = int(np.floor(band * points / clock))
+    if not (spread < tone_bin <= top - 1 - spread):
+        raise ValueError(f"tone bin {tone_bin} must lie clear of DC inside the band of {top} bins")
+
+    weights = signal.get_window(window, points, fftbins=True)
+    power = np.abs(np.fft.rfft(samples * weights)) ** 2
+    tone = np.zeros(power.size, dtype=bool)
+    tone[tone_bin - spread:tone_bin + spread + 1] = True
+    # the bins that DC spreads over belong to neither
+    noise = ~tone
+    noise[:spread + 1] = False
+    noise[top + 1:] = False
+    if not noise.any() or power[noise].sum() <= 0:
+        raise ValueError("no noise bins in the band")
+    amplitude = 2 * np.sqrt(power[tone].sum() / (points * np.sum(weights ** 2)))
+    return float(10 * np.log10(power[tone].sum() / power[noise].sum())), float(amplitude)

@@ -1,5 +1,5 @@
 // =============================================================================
-// dsm_ctrl.sv : modulator output register and reset control
+// dsm_ctrl.sv : output register, reset control and settling flag
 // =============================================================================
 
 module dsm_ctrl (
@@ -7,11 +7,13 @@ module dsm_ctrl (
     input  logic rst_n,
     input  logic y,
     output logic dout,
+    output logic valid,
     output logic int_rst,
     output logic int_rstb
 );
 
     logic [1:0] release_sync;
+    logic [6:0] settle_count;
 
     // bit register, falling edge (y is settled through phase 2)
     always_ff @(negedge clk or negedge rst_n)
@@ -25,5 +27,13 @@ module dsm_ctrl (
 
     assign int_rstb = release_sync[1];
     assign int_rst  = ~release_sync[1];
+
+    // settling count, 64 rising edges after the release; bit 6 is the flag
+    // and stops the count, so the counter is quiet for the rest of the run
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                        settle_count <= 7'd0;
+        else if (int_rstb && !valid)      settle_count <= settle_count + 7'd1;
+
+    assign valid = settle_count[6];
 
 endmodule

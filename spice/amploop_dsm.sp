@@ -4,7 +4,7 @@
 * The leaf cells, the integrators and the synthesised dsm_ctrl are included by
 * the caller. Capacitors named cw* are estimated wire loads.
 
-.subckt amploop_dsm vdd vss inp inn vrefp vrefn vcm clk rst_n dout
+.subckt amploop_dsm vdd vss inp inn vrefp vrefn vcm clk rst_n dout valid
 
 * ------------------------------------------------------------------------------
 * Bias and clocks
@@ -30,7 +30,7 @@ xcmp    vdd vss x2p x2n p1 y yb                                   comparator
 * The bench clock has 2 ns edges, beyond the 1.5 ns input transition of the
 * kit's flip-flops, so the logic takes its clock through a buffer.
 xclkbuf clk vss vss vdd vdd clk_logic                             sky130_fd_sc_hd__clkbuf_2
-xctl    vdd vss clk_logic rst_n y dout int_rst int_rstb           dsm_ctrl
+xctl    vdd vss clk_logic rst_n y dout valid int_rst int_rstb     dsm_ctrl
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -111,10 +111,12 @@ def test_worst_error_needs_every_level(decoded):
         decoder.worst_error([-0.7, 0.0, 0.7], decoded)
 
 
-def write_bench_record(path, bits, x1, reset_pulse=None, flipped_cycle=None, supply=1.8):
-    # dout steps at each falling clock edge; x1 steps in each phase 2
+def write_bench_record(path, bits, x1, x2=None, reset_pulse=None, flipped_cycle=None, valid_cycle=70,
+                       supply=1.8):
+    # dout steps at each falling clock edge; x1 and x2 step in each phase 2
     period = 1 / 256e3
-    time, dout, x1_volts, reset, decision = [], [], [], [], []
+    x2 = np.zeros(len(bits) + 1) if x2 is None else x2
+    time, dout, x1_volts, reset, decision, valid, x2_volts = [], [], [], [], [], [], []
     for n, bit in enumerate(bits):
         for phase in (0.0, 0.49, 0.51, 0.99):
             instant = (n + phase) * period
@@ -126,32 +128,48 @@ def write_bench_record(path, bits, x1, reset_pulse=None, flipped_cycle=None, sup
             reset.append(supply if n < 6 or pulsed else 0.0)
             decided = -bit if n == flipped_cycle else bit
             decision.append(supply if decided > 0 else 0.0)
+            valid.append(supply if n >= valid_cycle else 0.0)
+            x2_volts.append(0.9 * (x2[n] if phase < 0.5 else x2[n + 1]))
     time.append(len(bits) * period + 1e-6)
     dout.append(dout[-1])
     x1_volts.append(x1_volts[-1])
     reset.append(0.0)
     decision.append(decision[-1])
-    np.savetxt(path, np.column_stack([time, dout, time, x1_volts, time, reset, time, decision]))
+    valid.append(valid[-1])
+    x2_volts.append(x2_volts[-1])
+    np.savetxt(path, np.column_stack([time, dout, time, x1_volts, time, reset, time, decision,
+                                      time, valid, time, x2_volts]))
 
 
 def test_bench_record_decodes(tmp_path):
-    bits, x1, _ = loop.run(0.5, cycles=193)
-    write_bench_record(tmp_path / "bits.txt", bits, x1)
+    bits, x1, x2 = loop.run(0.5, cycles=199)
+    write_bench_record(tmp_path / "bits.txt", bits, x1, x2)
     level, read_bits, read_x1 = decoder.decode_record(tmp_path / "bits.txt", 1.8)
-    assert np.array_equal(read_bits, bits[:192])
-    assert read_x1 == pytest.approx(x1[:193])
-    assert level == pytest.approx(decoder.decode(bits[:192]))
+    assert np.array_equal(read_bits, bits[:198])
+    assert read_x1 == pytest.approx(x1[:199])
+    assert level == pytest.approx(decoder.decode(bits[:198], start=70))
+    record = decoder.read_record(tmp_path / "bits.txt", 1.8)
+    assert record.x2 == pytest.approx(x2[:199])
+    assert record.valid_cycle == 70
+
+
+@pytest.mark.parametrize("valid_cycle", [69, 71, 500])
+def test_bench_record_with_valid_off_its_cycle_fails(tmp_path, valid_cycle):
+    bits, x1, _ = loop.run(0.5, cycles=199)
+    write_bench_record(tmp_path / "bits.txt", bits, x1, valid_cycle=valid_cycle)
+    with pytest.raises(ValueError, match="valid"):
+        decoder.read_record(tmp_path / "bits.txt", 1.8)
 
 
 def test_bench_record_with_a_late_reset_fails(tmp_path):
-    bits, x1, _ = loop.run(0.5, cycles=193)
+    bits, x1, _ = loop.run(0.5, cycles=199)
     write_bench_record(tmp_path / "bits.txt", bits, x1, reset_pulse=(76e-6, 82e-6))
     with pytest.raises(ValueError):
         decoder.decode_record(tmp_path / "bits.txt", 1.8)
 
 
 def test_bench_record_with_dout_not_y_fails(tmp_path):
-    bits, x1, _ = loop.run(0.5, cycles=193)
+    bits, x1, _ = loop.run(0.5, cycles=199)
     write_bench_record(tmp_path / "bits.txt", bits, x1, flipped_cycle=100)
     with pytest.raises(ValueError):
         decoder.decode_record(tmp_path / "bits.txt", 1.8)

@@ -44,3 +44,68 @@ def test_bad_records_fail():
         spectrum.lowpass(np.zeros(200))
     with pytest.raises(ValueError):
         spectrum.lowpass(np.ones(64))
+
+
+# ------------------------------------------------------------------------------
+# SNDR on exact bins
+# ------------------------------------------------------------------------------
+
+def tone_with_noise(points, tone_bin, amplitude, noise_rms, seed=1):
+    samples = amplitude * np.sin(2 * np.pi * tone_bin * np.arange(points) / points)
+    return samples + np.random.default_rng(seed).normal(0.0, noise_rms, points)
+
+
+@pytest.mark.parametrize("window", ["blackmanharris", "hann"])
+def test_sndr_of_a_tone_in_white_noise(window):
+    # white noise of rms s spreads s^2 evenly up to 128 kHz, so the band
+    # holds s^2 times 500/128000 less the few bins left out at DC and the tone
+    points, amplitude, rms = 65536, 0.5, 1e-3
+    bits = spectrum.coherent_bin(250, points)
+    measured, level = spectrum.sndr_db(tone_with_noise(points, bits, amplitude, rms), bits, window=window)
+    band_bins = int(500 * points / 256e3)
+    kept = band_bins - (spectrum.TONE_BINS[window] + 1) - (2 * spectrum.TONE_BINS[window] + 1)
+    expected = 10 * np.log10((amplitude ** 2 / 2) / (rms ** 2 * kept / (points / 2)))
+    assert measured == pytest.approx(expected, abs=0.5)
+    assert level == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_sndr_follows_the_tone_amplitude():
+    points, rms = 16384, 1e-3
+    bits = spectrum.coherent_bin(250, points)
+    full, _ = spectrum.sndr_db(tone_with_noise(points, bits, 0.5, rms), bits)
+    half, _ = spectrum.sndr_db(tone_with_noise(points, bits, 0.25, rms), bits)
+    assert full - half == pytest.approx(6.02, abs=0.3)
+
+
+def test_sndr_counts_a_harmonic_in_band():
+    points = 65536
+    bits = spectrum.coherent_bin(100, points)
+    phase = 2 * np.pi * bits * np.arange(points) / points
+    clean, _ = spectrum.sndr_db(0.5 * np.sin(phase) + 1e-7 * np.sin(7 * phase), bits)
+    distorted, _ = spectrum.sndr_db(0.5 * np.sin(phase) + 1e-4 * np.sin(3 * phase), bits)
+    # 1e-4 against 0.5 is 74 dB
+    assert distorted == pytest.approx(20 * np.log10(0.5 / 1e-4), abs=0.5)
+    assert clean > distorted + 20
+
+
+def test_coherent_bin_is_odd_and_near():
+    assert spectrum.coherent_bin(100, 65536) == 27
+    assert spectrum.coherent_bin(250, 65536) == 65
+    assert spectrum.coherent_bin(440, 65536) == 113
+
+
+@pytest.mark.parametrize("tone_bin, window", [(3, "blackmanharris"), (200, "blackmanharris"), (1, "hann")])
+def test_sndr_refuses_a_tone_outside_the_band(tone_bin, window):
+    with pytest.raises(ValueError):
+        spectrum.sndr_db(np.ones(65536), tone_bin, window=window)
+
+
+@pytest.mark.parametrize("samples", [np.ones(32), np.full(4096, np.nan), np.ones((2, 4096))])
+def test_sndr_refuses_garbled_records(samples):
+    with pytest.raises(ValueError):
+        spectrum.sndr_db(samples, 2, window="hann")
+
+
+def test_sndr_refuses_an_unknown_window():
+    with pytest.raises(ValueError):
+        spectrum.sndr_db(np.ones(4096), 2, window="flattop")

@@ -1,0 +1,18 @@
+* sine: modulator with a -3 dBFS sine, 4166 cycles
+* ==============================================================================
+* sine.sp : -3 dBFS sine record for the transistor-level spectrum
+* ==============================================================================
+
+.param level = 0
+.include $ROOT/benches/modulator_drive.inc
+
+.control
+* 0.3182 V a side is 0.707 of the 0.45 V a side of full scale. 125 Hz is
+* bin 2 of the 4096 cycles that follow the first cycle with valid high.
+alter @vinp_src[sin] = [ 0.9  0.31820 125 0 0 0 ]
+alter @vinn_src[sin] = [ 0.9 -0.31820 125 0 0 0 ]
+save v(dout) v(valid) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.y)
+tran 20n 16.28m 0 100n
+wrdata bits.txt v(dout) v(xdut.x1p)-v(xdut.x1n) v(xdut.int_rst) v(xdut.y) v(valid) v(xdut.x2p)-v(xdut.x2n)
+.endc
+.end
