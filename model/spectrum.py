@@ -74,3 +74,53 @@ def sndr_db(samples, tone_bin, band=500.0, clock=256e3, window="blackmanharris")
         raise ValueError("no noise bins in the band")
     amplitude = 2 * np.sqrt(power[tone].sum() / (points * np.sum(weights ** 2)))
     return float(10 * np.log10(power[tone].sum() / power[noise].sum())), float(amplitude)
+
+
+def noise_power(samples, tone_bin=None, band=500.0, clock=256e3, window="blackmanharris"):
+    """In-band power of a record less its DC bins and, if given, its tone's bins.
+
+    The bins are those that sndr_db counts as noise, scaled so that a sine of
+    amplitude A on a bin would read A^2 / 2, in the samples' unit squared.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if window not in TONE_BINS:
+        raise ValueError(f"no tone width known for window {window}")
+    if samples.ndim != 1 or samples.size < 64 or not np.all(np.isfinite(samples)):
+        raise ValueError("a finite record of at least 64 samples is needed")
+    points = samples.size
+    spread = TONE_BINS[window]
+    top = int(np.floor(band * points / clock))
+    weights = signal.get_window(window, points, fftbins=True)
+    power = np.abs(np.fft.rfft(samples * weights)) ** 2
+    noise = np.zeros(power.size, dtype=bool)
+    noise[spread + 1:top + 1] = True
+    if tone_bin is not None:
+        if not (spread < tone_bin <= top - 1 - spread):
+            raise ValueError(f"tone bin {tone_bin} must lie clear of DC inside the band of {top} bins")
+        noise[tone_bin - spread:tone_bin + spread + 1] = False
+    return float(2 * power[noise].sum() / (points * np.sum(weights ** 2)))
+
+
+def sndr_with_noise_db(samples, tone_bin, added_power, band=500.0, clock=256e3, window="blackmanharris"):
+    """sndr_db with a further in-band noise power (samples' unit squared) added.
+
+    Used for noise that a record is too short to hold, such as flicker noise
+    below its lowest bins. Returns the ratio in dB and the tone's amplitude.
+    """
+    if not (np.isfinite(added_power) and added_power >= 0):
+        raise ValueError("the added noise power must be finite and not negative")
+    ratio_db, amplitude = sndr_db(samples, tone_bin, band, clock, window)
+    tone = amplitude ** 2 / 2
+    noise = tone / 10 ** (ratio_db / 10) + added_power
+    return float(10 * np.log10(tone / noise)), amplitude
+
+
+def worst_tone(sndr_by_tone):
+    """The tone with the lowest SNDR and that SNDR, from a mapping tone -> dB."""
+    if not sndr_by_tone:
+        raise ValueError("no tones to compare")
+    values = {tone: float(value) for tone, value in sndr_by_tone.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError(f"a tone's SNDR is not finite: {values}")
+    tone = min(values, key=values.get)
+    return tone, values[tone]

@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop_model.py : loop model at this corner, SNDR and error budget
+# ==============================================================================
+
+import dataclasses
+import json
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+from model import budget, parameters  # noqa: E402
+
+
+def main():
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    figures = blocks.block_figures(work)
+    (work / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True))
+    for name, value in sorted(figures.items()):
+        if name != "corner":
+            print(f"{name.replace('.', '_')} = {value:.6g}")
+
+    # parameters as the model took them
+    model = parameters.from_figures(figures)
+    for field in dataclasses.fields(model):
+        value = getattr(model, field.name)
+        if isinstance(value, float):
+            print(f"param_{field.name} = {value:.6g}")
+
+    for line in budget.budget_lines(budget.error_budget(model)):
+        print(line)
+
+    tones = budget.sndr_three_tones(model)
+    for hz, value in sorted(tones.sndr_db.items()):
+        print(f"sndr_{hz:.0f}hz_db = {value:.2f}")
+    print(f"worst_tone_hz = {tones.worst_hz:.0f}")
+    print(f"sndr_db = {tones.worst_db:.2f}")
+
+
+if __name__ == "__main__":
+    main()
