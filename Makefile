@@ -70,9 +70,30 @@ merged: netlists layout
 	$(PYTHON) benches/merge_fingers.py build/extracted/integrator1.spice \
 	    build/merged/integrator1.spice
 
-plots: layout
-	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/integrator1.gds integrator1 \
-	    doc/plots/integrator1_layout.png
+# Datasheet plots, each drawn by its script from a run of the sign-off
+# configuration; the transistor runs take about 25 minutes on one core each
+SIM   := signoff sim signoff/modulator.toml
+RUNS  := build/signoff/modulator.sim
+PLOTS := doc/plots
+
+plots: all
+	$(PYTHON_EXE) $(PLOTS)/layout_png.py build/layout/integrator1.gds integrator1 \
+	    $(PLOTS)/integrator1_layout.png
+	$(SIM) ota1 --corner tt
+	$(PYTHON) $(PLOTS)/loop_gain.py $(RUNS).ota1/spec/ota1/tt $(PLOTS)/ota1_loop_gain.png \
+	    --command "$(SIM) ota1 --corner tt"
+	$(SIM) startup --corner ss_cold
+	$(PYTHON) $(PLOTS)/startup.py $(RUNS).startup/spec/startup/ss_cold $(PLOTS)/bias_startup.png \
+	    --command "$(SIM) startup --corner ss_cold"
+	$(SIM) noise --corner ff_hot
+	$(PYTHON) $(PLOTS)/noise_density.py $(RUNS).noise/spec/noise/ff_hot $(PLOTS)/ota1_noise.png \
+	    --command "$(SIM) noise --corner ff_hot"
+	$(SIM) model --corner ff_hot
+	$(PYTHON) $(PLOTS)/model_spectrum.py $(RUNS).model/spec/model/ff_hot $(PLOTS)/model_spectrum.png \
+	    --command "$(SIM) model --corner ff_hot"
+	$(SIM) transfer --corner tt & $(SIM) dc --corner tt & wait
+	$(PYTHON) $(PLOTS)/level_error.py $(RUNS).transfer/spec/transfer/tt $(RUNS).dc/spec/dc/tt \
+	    $(PLOTS)/level_error.png --command "$(SIM) transfer --corner tt and $(SIM) dc --corner tt"
 
 # ------------------------------------------------------------------------------
 # Checks
