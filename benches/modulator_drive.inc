@@ -26,35 +26,23 @@
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/bench_sources.inc
 
-* A linear 2 ns edge with a corner every 0.2 ns. Each corner forces a
-* timepoint while the kit flip-flops switch; with the usual few steps across
-* an edge a master and its slave latch were solved as if both were open, and
-* a flip-flop took the wrong state now and then.
-vclk_src  clk_s    0        pwl(0 0
-+         0.4n                   {0.2*vdd}
-+         0.6n                   {0.3*vdd}
-+         0.8n                   {0.4*vdd}
-+         1.0n                   {0.5*vdd}
-+         1.2n                   {0.6*vdd}
-+         1.4n                   {0.7*vdd}
-+         1.6n                   {0.8*vdd}
-+         1.8n                   {0.9*vdd}
-+         2.0n                   {vdd}
-+         2.2n                   {vdd}
-+         2.4n                   {vdd}
-+         {period/2}             {vdd}
-+         {period/2 + 0.4n}      {0.8*vdd}
-+         {period/2 + 0.6n}      {0.7*vdd}
-+         {period/2 + 0.8n}      {0.6*vdd}
-+         {period/2 + 1.0n}      {0.5*vdd}
-+         {period/2 + 1.2n}      {0.4*vdd}
-+         {period/2 + 1.4n}      {0.3*vdd}
-+         {period/2 + 1.6n}      {0.2*vdd}
-+         {period/2 + 1.8n}      {0.1*vdd}
-+         {period/2 + 2.0n}      0
-+         {period/2 + 2.2n}      0
-+         {period/2 + 2.4n}      0
-+         {period}               0) r=0
+* A linear 2 ns edge with a corner every 0.2 ns, made of ten sources of a
+* tenth of the supply in series. Each corner forces a timepoint while the kit
+* flip-flops switch; with the usual few steps across an edge a master and its
+* slave latch were solved as if both were open. A single pwl source repeated
+* with r=0 left its corners out of some periods, and the settling count then
+* lost counts (design failures, section 2.16); pulse sources keep them in
+* every period.
+vclk0     clk_s    clk_s1   pulse(0 {vdd/10} 0.0n 0.2n 0.2n {period/2 - 0.2n} {period})
+vclk1     clk_s1   clk_s2   pulse(0 {vdd/10} 0.2n 0.2n 0.2n {period/2 - 0.2n} {period})
+vclk2     clk_s2   clk_s3   pulse(0 {vdd/10} 0.4n 0.2n 0.2n {period/2 - 0.2n} {period})
+vclk3     clk_s3   clk_s4   pulse(0 {vdd/10} 0.6n 0.2n 0.2n {period/2 - 0.2n} {period})
+vclk4     clk_s4   clk_s5   pulse(0 {vdd/10} 0.8n 0.2n 0.2n {period/2 - 0.2n} {period})
+vclk5     clk_s5   clk_s6   pulse(0 {vdd/10} 1.0n 0.2n 0.2n {period/2 - 0.2n} {period})
+vclk6     clk_s6   clk_s7   pulse(0 {vdd/10} 1.2n 0.2n 0.2n {period/2 - 0.2n} {period})
+vclk7     clk_s7   clk_s8   pulse(0 {vdd/10} 1.4n 0.2n 0.2n {period/2 - 0.2n} {period})
+vclk8     clk_s8   clk_s9   pulse(0 {vdd/10} 1.6n 0.2n 0.2n {period/2 - 0.2n} {period})
+vclk9     clk_s9   0        pulse(0 {vdd/10} 1.8n 0.2n 0.2n {period/2 - 0.2n} {period})
 rclk      clk_s    clk      50
 
 * released a quarter cycle after the fourth rising edge, clear of the clock edge

@@ -30,8 +30,13 @@ circuit was built, are given in the following table.
      - Tail 5 uA with 2.5 uA branches, load beyond Ci1 at most 0.6 pF
        (0.33 pF at ss_cold as built). The model is to use the slew-then-linear
        law from the step through Ci1.
-     - Bench ``step`` at ss_cold (section 2). The model's factor-of-2 check
-       comes with the model, which is not built yet.
+     - Bench ``step`` at ss_cold (section 2), and ``tests/test_model.py``
+       against that run's figures. The law gives the 90% time within 0.4%
+       (1.149 against 1.153 us) but a summing-node residual of 0.075 mV
+       against 0.291 mV, a factor of 3.9 where 2 is asked: the bench shows
+       a slow part of about 0.19 mV with a time constant near 0.6 us that
+       the law does not hold. The case stays in as an expected failure and
+       is listed in signoff/pending (settling_law_residual).
    * - R2
      - Referred through Cs1, ngspice's input noise of integrator1 reads 5.5
        times ota1's own noise and would fail the 20 uV row on a circuit that
@@ -49,14 +54,20 @@ circuit was built, are given in the following table.
      - Decoder budget 0.2% inside the 0.6% design target of the DC level.
      - ``tests/test_decoder.py`` sweeps the ideal loop over 0.494 to
        0.506 FS and every window start (worst 0.17%, bound 0.2%), and checks
-       the state-corrected level from two start states.
+       the state-corrected level from two start states. The model takes
+       ota1's offset with charge injection from its own integrator1
+       transient, and ``tests/test_agreement.py`` reads a planted input
+       error of +0.3% FS as 0.19 to 0.34% over 12 start states (the
+       0.30 plus or minus 0.15% of the review).
    * - R4
      - A 65536-point record has 3.9 Hz bins and cannot hold the flicker
        noise below about 16 Hz, so the model SNDR would read high.
      - low
      - White noise in the time series, flicker added over exactly 1 to
        500 Hz from the measured density, tones on exact bins.
-     - Not built yet: comes with the model (listed as pending).
+     - ``tests/test_model.py``: a 1/f source of known density with no tone
+       gives the analytic 1 to 500 Hz noise (49.9 uV) within 0.5 dB, and
+       white noise in the time series gives its band power within 0.5 dB.
    * - R5
      - On the 1 ms ramp at ff_hot the supply rises for 95 us after 1.71 V,
        and a bias that moves with the supply reads 42 us against its final
@@ -97,13 +108,14 @@ circuit was built, are given in the following table.
        reads near zero even when the model's comparator or second
        integrator is wrong (y stuck at +1 decodes +1 and corrects to +0.5).
      - medium
-     - The agreement row is to gate the difference of the two
+     - The agreement row gates the difference of the two
        triangular-window levels, with the model started from the
-       transistors' x1 and x2 at cycle 64. The state-corrected gap is printed
-       only as a diagnostic.
-     - Not built yet: the rule stands in the pending reason of the
-       agreement row. ``tests/test_decoder.py`` shows the property on a
-       stuck bitstream.
+       transistors' x1 and x2 at the first cycle with valid high. The
+       state-corrected levels are printed only as a diagnostic.
+     - Bench ``agreement`` at every corner. ``tests/test_agreement.py``: a
+       model with its comparator sign flipped reads -150%, while its
+       state-corrected level still agrees; the model against itself reads 0.
+       ``tests/test_decoder.py`` shows the property on a stuck bitstream.
 
    * - R10
      - At +0.5 FS the loop falls into an 8-cycle pattern, and a DC level
@@ -111,10 +123,13 @@ circuit was built, are given in the following table.
        model with a1 doubled read -0.29 to +0.10% against the ideal loop,
        inside the 0.5% agreement row.
      - medium
-     - The agreement command is also to step the model once from the
-       record's states in each cycle and print step_error_pct, held by a
-       project row at 5% at every corner.
-     - Not built yet: comes with the agreement command (listed as pending).
+     - The agreement command also steps the model once from the record's
+       states in each cycle and prints step_error_pct, the worse of the two
+       states' rms error as a share of their rms step, held by the project
+       row ``model_step`` at 5% at every corner.
+     - Bench ``agreement`` (0.083% at tt, ``signoff sim`` of 2026-12-24,
+       14:20 UTC). ``tests/test_agreement.py``: a1 doubled reads 100% and a2
+       doubled 100% on x2, the model against itself 0.
    * - R11
      - The drawn integrator1 keeps every finger (ota1's 12 devices become
        90) and the settling counter adds kit flip-flops, so a whole-circuit
@@ -127,9 +142,13 @@ circuit was built, are given in the following table.
        simulate integrator1 from the extraction with its parallel fingers
        merged (``make merged``, signoff's ``extracted`` key): 4 min 13 s
        alone on one thread at tt (design failures, section 2.5). On a
-       slower day the same run took 11 min 21 s alone, and the decks now run
-       with bypass=1, a quarter less CPU at the same timepoints (design
-       failures, section 2.15).
+       slower day the same run took 11 min 21 s alone. bypass=1 took a
+       quarter off (design failures, section 2.15) until it mis-solved the
+       settling count's flip-flops, and the decks now run without it
+       (section 2.16). With the count (7 flip-flops and 10 gates, 27 kit
+       cells in dsm_ctrl against 3) and 198 cycles, the dc run at tt took
+       10 min 48 s of CPU with seven other simulations beside it, over the
+       6 minutes of the budget.
      - Wall time of the dc bench at tt alone (``signoff sim
        signoff/modulator.toml dc --corner tt``, 2026-12-23, 18:43 UTC, and
        2026-12-24, 01:53 UTC), 24-cycle runs with ``rusage all``, and CI's
@@ -153,7 +172,10 @@ circuit was built, are given in the following table.
      - low
      - Every window starts on the first cycle with valid high, and records
        run 198 cycles.
-     - Not built yet: comes with valid in dsm_ctrl (listed as pending).
+     - ``model.decoder.read_record``, used by every whole-circuit bench,
+       fails a record in which valid is not low before cycle 70 and high
+       from it. The logic bench checks valid against its own count in
+       Icarus, on the RTL and on the gate netlist.
    * - R14
      - Long whole-circuit runs glitch: in a 1300-cycle sine at tt int_rst
        pulsed to the supply for 2 ns at cycle 1141 and for a whole cycle at
@@ -170,11 +192,12 @@ circuit was built, are given in the following table.
        chgtol=1e-15 also cured it at 2.3 times. trtol=1, extra timepoints
        at the clock edges and reltol=3e-4 with bypass=1 did not. One clean
        record is little where the event turns on small changes of the
-       timepoints. The sign-off decks run at the default tolerances with
+       timepoints. The sign-off decks ran at the default tolerances with
        bypass=1 and rshunt=1e12 (CI green on a fresh clone, 10:29 UTC; a
-       1344-cycle record at that setting clean at 1.26 times the CPU time)
-       and fail on int_rst above 10% of the supply after the release or on
-       dout unequal to y.
+       1344-cycle record at that setting clean at 1.26 times the CPU time),
+       and now run without bypass (design failures, section 2.16). They
+       fail on int_rst above 10% of the supply after the release, on dout
+       unequal to y and on valid off its cycle.
      - ``make long-tt`` (1344 cycles at -3 dBFS, recorded in the datasheet,
        section 6.1), and the record checks of the dc, transfer and offset
        benches.

@@ -378,8 +378,21 @@ count's flip-flops saved showed count bits 0 to 2 falling from 1.8 V to
 0 V in one accepted 0.66 ns timepoint, ahead of the clock edge of cycles
 10 and 13, so the count went from 3 to 1 twice. Runs to 25 cycles with
 bypass=1 at reltol=3e-4 and with chgtol=1e-16 did the same (at cycle 10
-the count read 5 with chgtol). Without bypass the count was right in every
-cycle. Fix: the whole-circuit decks leave bypass off, which gives back the
-27% that it took off a run (section 2.15). The earlier records at bypass=1
-passed their checks, because no flip-flop there toggles after the release
-except dout, whose value the record check compares with y.
+the count read 5 with chgtol), and without bypass the dc run was right.
+
+Without bypass the transfer bench at tt (``make plots``, 2026-12-24,
+14:20 UTC) failed the same way at zero input: valid rose in cycle 74. Runs
+of that level to 77 cycles lost the same counts at cycle 10 at the default
+setting, with method=gear, at reltol=3e-4, with chgtol=1e-15 and without
+KLU; trtol=1 counted right at 2.3 times the CPU time. The timepoints showed
+the cause. In the failing cycle the first step after the clock's period
+began was 0.42 ns long and passed over the corner at 0.4 ns of the clock's
+pwl source, which, repeated with r=0, had set that corner as a breakpoint in
+the other cycles. The flip-flops' slave latches flipped inside that step.
+Fix: the bench clock is made of ten pulse sources of a tenth of the supply
+in series, each with 0.2 ns edges, which give the same 2 ns edge with a
+breakpoint at every 0.2 ns in every period. That level then counted right
+at the cost of the old clock (344 s against 355 s for 77 cycles), and the
+whole-circuit decks leave bypass off as well. Records made before this fix
+with the pwl clock (the -3 dBFS sine record started at 12:03 UTC) keep the
+fault.
