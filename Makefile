@@ -113,9 +113,9 @@ sim-tt: all
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py
 
-# 1344 cycles of a -3 dBFS sine at tt, outside CI, at reltol=3e-4 and
-# bypass=1; 60 min of CPU at reltol=3e-4 on a fast day, two hours or more
-# on a slow one (datasheet, section 6.1)
+# 1344 cycles of a -3 dBFS sine at tt, outside CI, at reltol=3e-4; an hour
+# of CPU or more with bypass, which the decks now leave off (datasheet,
+# section 6.1)
 long-tt: all
 	@mkdir -p build/long
 	printf '%s\n' 'include = "signoff/modulator.toml"' '[[bench]]' 'name    = "long"' \

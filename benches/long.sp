@@ -12,8 +12,8 @@
 * one timepoint with its clock low (design failures, section 2.11). At
 * reltol=3e-4 with bypass=1 the event came back at cycle 1151 in every run;
 * rshunt=1e12 (1 pS from every node to ground) removed it at 1.10 times the
-* CPU time. The drive file sets bypass and rshunt, and this bench adds the
-* tighter reltol.
+* CPU time. The drive file sets rshunt and leaves bypass off, and this
+* bench adds the tighter reltol.
 .option reltol=3e-4
 
 .control

@@ -155,7 +155,9 @@ circuit was built, are given in the following table.
        total in the README (40 min 37 s at 02:26 UTC and 18 min 59 s at
        05:36 UTC on 2026-12-24, fresh clones, the second within the 30
        minutes that CI aims at; 49 min 3 s at 06:44 UTC held to two cores,
-       over it, listed in the pending list).
+       over it; 68 min 58 s at 15:03 UTC on eight cores with the loop
+       model, the agreement bench and the settling count, over it, listed
+       in the pending list).
    * - R12
      - Once integrator1 is drawn, a deck that instances ota1 gets neither
        integrator1's network nor its extracted net loads, so the ota1 phase
