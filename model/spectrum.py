@@ -43,13 +43,11 @@ def coherent_bin(frequency, points, clock=256e3):
     return near if near % 2 else near + 1
 
 
-def sndr_db(samples, tone_bin, band=500.0, clock=256e3, window="blackmanharris"):
-    """In-band signal to noise and distortion of a tone on an exact FFT bin.
+def _band_bins(samples, tone_bin, band, clock, window):
+    """Windowed power spectrum, its scale and the tone's and noise bins.
 
-    The tone's power is taken from its bin and the bins either side that the
-    window spreads it over. Noise and distortion are every other bin up to
-    `band`, less the same number of bins at DC. Returns the ratio in dB and
-    the tone's amplitude in the samples' unit.
+    The noise bins run up to `band`, less the bins that DC spreads over and,
+    if a tone is given, the tone's own.
     """
     samples = np.asarray(samples, dtype=float)
     if window not in TONE_BINS:
@@ -59,20 +57,32 @@ def sndr_db(samples, tone_bin, band=500.0, clock=256e3, window="blackmanharris")
     points = samples.size
     spread = TONE_BINS[window]
     top = int(np.floor(band * points / clock))
-    if not (spread < tone_bin <= top - 1 - spread):
+    if tone_bin is not None and not (spread < tone_bin <= top - 1 - spread):
         raise ValueError(f"tone bin {tone_bin} must lie clear of DC inside the band of {top} bins")
 
     weights = signal.get_window(window, points, fftbins=True)
     power = np.abs(np.fft.rfft(samples * weights)) ** 2
     tone = np.zeros(power.size, dtype=bool)
-    tone[tone_bin - spread:tone_bin + spread + 1] = True
-    # the bins that DC spreads over belong to neither
-    noise = ~tone
-    noise[:spread + 1] = False
-    noise[top + 1:] = False
+    if tone_bin is not None:
+        tone[tone_bin - spread:tone_bin + spread + 1] = True
+    noise = np.zeros(power.size, dtype=bool)
+    noise[spread + 1:top + 1] = True
+    noise &= ~tone
+    return power, points * np.sum(weights ** 2), tone, noise
+
+
+def sndr_db(samples, tone_bin, band=500.0, clock=256e3, window="blackmanharris"):
+    """In-band signal to noise and distortion of a tone on an exact FFT bin.
+
+    The tone's power is taken from its bin and the bins either side that the
+    window spreads it over. Noise and distortion are every other bin up to
+    `band`, less the same number of bins at DC. Returns the ratio in dB and
+    the tone's amplitude in the samples' unit.
+    """
+    power, scale, tone, noise = _band_bins(samples, tone_bin, band, clock, window)
     if not noise.any() or power[noise].sum() <= 0:
         raise ValueError("no noise bins in the band")
-    amplitude = 2 * np.sqrt(power[tone].sum() / (points * np.sum(weights ** 2)))
+    amplitude = 2 * np.sqrt(power[tone].sum() / scale)
     return float(10 * np.log10(power[tone].sum() / power[noise].sum())), float(amplitude)
 
 
@@ -82,23 +92,8 @@ def noise_power(samples, tone_bin=None, band=500.0, clock=256e3, window="blackma
     The bins are those that sndr_db counts as noise, scaled so that a sine of
     amplitude A on a bin would read A^2 / 2, in the samples' unit squared.
     """
-    samples = np.asarray(samples, dtype=float)
-    if window not in TONE_BINS:
-        raise ValueError(f"no tone width known for window {window}")
-    if samples.ndim != 1 or samples.size < 64 or not np.all(np.isfinite(samples)):
-        raise ValueError("a finite record of at least 64 samples is needed")
-    points = samples.size
-    spread = TONE_BINS[window]
-    top = int(np.floor(band * points / clock))
-    weights = signal.get_window(window, points, fftbins=True)
-    power = np.abs(np.fft.rfft(samples * weights)) ** 2
-    noise = np.zeros(power.size, dtype=bool)
-    noise[spread + 1:top + 1] = True
-    if tone_bin is not None:
-        if not (spread < tone_bin <= top - 1 - spread):
-            raise ValueError(f"tone bin {tone_bin} must lie clear of DC inside the band of {top} bins")
-        noise[tone_bin - spread:tone_bin + spread + 1] = False
-    return float(2 * power[noise].sum() / (points * np.sum(weights ** 2)))
+    power, scale, _, noise = _band_bins(samples, tone_bin, band, clock, window)
+    return float(2 * power[noise].sum() / scale)
 
 
 def sndr_with_noise_db(samples, tone_bin, added_power, band=500.0, clock=256e3, window="blackmanharris"):
