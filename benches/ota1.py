@@ -11,6 +11,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
 import extracted_loads  # noqa: E402
 
 NETS = ("sum_p", "sum_n", "outp", "outn")
@@ -47,9 +48,7 @@ def main():
     (work / "loads.sp").write_text(deck)
 
     _, body = (ROOT / "benches/ota1.sp").read_text().split("\n", 1)
-    header = (f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
-              f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n')
-    (work / "run.sp").write_text(f"* ota1 in integrator1 with extracted loads\n{header}{body}")
+    (work / "run.sp").write_text(f"* ota1 in integrator1 with extracted loads\n{blocks.header()}{body}")
 
     environment = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=environment,

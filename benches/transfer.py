@@ -14,6 +14,8 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
 from model import decoder  # noqa: E402
 
 LEVELS = (-0.7, 0.0, 0.7)
@@ -46,9 +48,7 @@ def deck_text(level):
     if count != 1 or found != 1:
         raise SystemExit("benches/dc.sp or modulator_drive.inc: drive file or integrator1 include not found")
     _, body = source.split("\n", 1)
-    header = (f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
-              f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n')
-    return f"* transfer: modulator at {level:+.1f} FS\n{header}{body}"
+    return f"* transfer: modulator at {level:+.1f} FS\n{blocks.header()}{body}"
 
 
 def main():
