@@ -91,9 +91,9 @@ plots: all
 	$(SIM) model --corner ff_hot
 	$(PYTHON) $(PLOTS)/model_spectrum.py $(RUNS).model/spec/model/ff_hot $(PLOTS)/model_spectrum.png \
 	    --command "$(SIM) model --corner ff_hot"
-	$(SIM) transfer --corner tt & $(SIM) dc --corner tt & wait
-	$(PYTHON) $(PLOTS)/level_error.py $(RUNS).transfer/spec/transfer/tt $(RUNS).dc/spec/dc/tt \
-	    $(PLOTS)/level_error.png --command "$(SIM) transfer --corner tt and $(SIM) dc --corner tt"
+	$(SIM) transfer --corner tt & $(SIM) agreement --corner tt & wait
+	$(PYTHON) $(PLOTS)/level_error.py $(RUNS).transfer/spec/transfer/tt $(RUNS).agreement/spec/agreement/tt \
+	    $(PLOTS)/level_error.png --command "$(SIM) transfer --corner tt and $(SIM) agreement --corner tt"
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -105,9 +105,9 @@ test: all
 signoff: all
 	signoff run signoff/modulator.toml
 
-# one whole-circuit conversion at +0.5 FS, typical corner
+# one whole-circuit conversion at +0.5 FS beside the model, typical corner
 sim-tt: all
-	signoff sim signoff/modulator.toml dc --corner tt
+	signoff sim signoff/modulator.toml agreement --corner tt
 
 # block benches at the corner crossings, outside CI; table in build/crossings
 crossings: netlists layout

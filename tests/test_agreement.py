@@ -2,8 +2,10 @@
 # test_agreement.py : model against a record, level gap and step error
 # ==============================================================================
 
+import importlib
 import json
 import pathlib
+import sys
 
 import numpy as np
 import pytest
@@ -116,3 +118,30 @@ def test_broken_record_fails(change):
         level = np.full(100, LEVEL)
     with pytest.raises(ValueError):
         agreement.agreement(bits, x1, x2, start, level, Parameters.ideal())
+
+
+# ------------------------------------------------------------------------------
+# Level and power of the agreement's own record
+# ------------------------------------------------------------------------------
+
+def bench():
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+    return importlib.import_module("agreement")
+
+
+def test_power_is_averaged_over_the_decoding_window():
+    deck = (pathlib.Path(__file__).resolve().parents[1] / "benches" / "dc.sp").read_text()
+    start, end = bench().power_window(deck)
+    assert start == pytest.approx(decoder.VALID_CYCLE / 256e3, abs=1e-12)
+    assert end == pytest.approx(decoder.RECORD_CYCLES / 256e3, abs=1e-12)
+
+
+def test_power_line_is_read():
+    assert bench().read_power("x\npower_uw = 2.63914e+01\ny\n") == pytest.approx(26.3914)
+
+
+@pytest.mark.parametrize("log", ["no power here\n", "power_uw = 1\npower_uw = 2\n",
+                                 "power_uw = nan\n", "power_uw = -3\n", "power_uw = 0\n"])
+def test_missing_or_wrong_power_fails(log):
+    with pytest.raises(SystemExit):
+        bench().read_power(log)

@@ -11,14 +11,14 @@ from model import decoder
 
 parser = argparse.ArgumentParser()
 parser.add_argument("transfer", type=pathlib.Path, help="folder of a transfer bench run")
-parser.add_argument("dc", type=pathlib.Path, help="folder of a dc bench run at the same corner")
+parser.add_argument("agreement", type=pathlib.Path, help="folder of an agreement bench run at the same corner")
 parser.add_argument("png")
 parser.add_argument("--supply", type=float, default=1.8)
 parser.add_argument("--command", required=True, help="commands that made the runs")
 args = parser.parse_args()
 
 records = {level: args.transfer / f"level_{level:+.1f}" / "bits.txt" for level in (-0.7, 0.0, 0.7)}
-records[0.5] = args.dc / "bits.txt"
+records[0.5] = args.agreement / "whole" / "bits.txt"
 levels = sorted(records)
 errors = [100 * (decoder.decode_record(records[level], args.supply)[0] - level) for level in levels]
 
