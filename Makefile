@@ -123,14 +123,21 @@ long-tt: all
 	    > build/long/long.toml
 	signoff sim build/long/long.toml long --corner tt | tee build/long/long-tt.txt
 
-# a -3 dBFS sine on bin 2 of a 4096-cycle record at tt, outside CI; about
-# two hours of CPU
+# a -3 dBFS sine on bin 2 of a 4096-cycle record at tt, outside CI, at the
+# long record's reltol; about three and a half hours of CPU. The model runs
+# its block benches at the same corner beside it, and the record is then
+# set beside the model at the same tone with its noise off.
 sine-tt: all
 	@mkdir -p build/sine
 	printf '%s\n' 'include = "signoff/modulator.toml"' '[[bench]]' 'name    = "sine"' \
 	    'deck    = "benches/sine.sp"' 'post    = "python3 benches/sine_post.py"' 'minutes = 480' \
 	    > build/sine/sine.toml
-	signoff sim build/sine/sine.toml sine --corner tt | tee build/sine/sine-tt.txt
+	signoff sim build/sine/sine.toml sine --corner tt > build/sine/sine-tt.txt & sine=$$!; \
+	    signoff sim signoff/modulator.toml model --corner tt > build/sine/model-tt.txt & model=$$!; \
+	    status=0; wait $$sine || status=1; wait $$model || status=1; exit $$status
+	cat build/sine/sine-tt.txt
+	$(PYTHON) benches/sine_compare.py build/signoff/sine.sim.sine/spec/sine/tt/bits.txt \
+	    build/signoff/modulator.sim.model/spec/model/tt/figures.json | tee build/sine/compare-tt.txt
 
 clean:
 	rm -rf build
