@@ -3,15 +3,18 @@ amploopmodulator: design review
 =============================================
 
 The architecture was reviewed before design by reading and calculation, and
-again later by reading the architecture and the specification. Each failing
-case found is listed below with its severity, the fix or the reason for
-none, and the test or run that covers it. No limit of the specification was eased by any fix.
+again later by reading the architecture and the specification. The built
+design was then reviewed by reading its netlists, benches, model and layout
+with short block runs at the corners, and the changed plan once more by
+reading and calculation. Each failing case found is listed below with its
+severity, the fix or the reason for none, and the test or run that covers
+it. No limit of the specification was eased by any fix.
 
 1. Findings
 ===========
 
-The findings of the reviews, and of the repairs made after the first whole
-circuit was built, are given in the following table.
+The findings of the reviews are given in the following table. Those marked
+"not built yet" are open items of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +182,131 @@ circuit was built, are given in the following table.
        from it. The logic bench checks valid against its own count in
        Icarus, on the RTL and on the gate netlist.
    * - R14
+     - The startup bench left vcmi out of its criterion and loaded vbp with
+       96 um2 of gate where the two integrators put about 776 um2 on it.
+       With the real loads vcmi (0.25 uA into 760 kohm, 5 pF and the CMFB
+       and hold capacitors) settled within 1% 57 us after 1.71 V at
+       ss_cold, against the 20 us row.
+     - high
+     - STARTUP_FIX
+     - STARTUP_COVER
+   * - R15
+     - The stretch SNDR of 90.2 dB at tt was one noise seed. Twenty seeds
+       give a mean of 89.77 dB with a spread of 0.41 dB, and the noise
+       bins undercounted white noise by about 0.15 dB.
+     - high
+     - SEEDS_FIX
+     - SEEDS_COVER
+   * - R16
+     - step.sp read the second integrator's slope with cross=1 and no sign
+       check, and gave 96 V/us at ss_cold under the planted ota2 tail
+       fault, a rate that the faulted ota2 can't give. The model accepted
+       slew rates up to 1000 V/us.
+     - medium
+     - SLEW_FIX
+     - SLEW_COVER
+   * - R17
+     - The model typed in the phase width (1.93 us), the loads beyond the
+       integrating capacitors (0.4 and 0.25 pF), the parasitic 0.1 pF, the
+       swing limit (1.1 FS), ota2's swing gain and the noise feedback
+       factor (16/20), where the specification asks for figures from the
+       corner simulations.
+     - medium
+     - Each is to be measured by the model command at its corner and
+       printed.
+     - Not built yet (listed in signoff/pending).
+   * - R18
+     - ota1_offset.sp is an operating point with behavioural sources, so
+       it holds no charge injection, while the agreement and the DC rows
+       depend on the offset with injection.
+     - low
+     - A transient of integrator1 through its switches at zero input.
+     - Not built yet (listed in signoff/pending).
+   * - R19
+     - ota1's sources (12 and 6 a finger) and sinks do not follow the bias
+       units (2 and 2). At ss_cold a branch carries 1.54 uA, under half
+       the 3.46 uA tail, so a large step cuts the cascode off. The output
+       common mode sits 20 to 38 mV below vcm, and the CMFB capacitors
+       have their bottom plates on cmc.
+     - medium
+     - Ratios that follow the bias units at every corner, and the CMFB
+       capacitors turned with the top plate on the sensitive node.
+     - Not built yet (listed in signoff/pending).
+   * - R20
+     - The drawn integrator has no substrate guard ring between the switch
+       banks and clock channel and ota1, and the sinks and sources have no
+       end dummies.
+     - medium
+     - A tap ring to vss around ota1, an nwell ring to vdd and end dummies,
+       with LVS still matching.
+     - Not built yet (listed in signoff/pending).
+   * - R21
+     - The flow re-synthesises the RTL in place of the netlist that the
+       whole-circuit runs simulate, reports two unannotated drivers
+       without failing, and gates_to_spice.py leaves a port open on
+       ``assign PORT = net`` (its test asserts that result).
+     - medium
+     - The flow takes build/rtl/dsm_ctrl.v, unannotated parasitics fail
+       the flow bench, and an alias ties its port.
+     - Not built yet (listed in signoff/pending).
+   * - R22
+     - CI spent 2865 s on the modulator's benches in three waves of about
+       955 s. Two waves of 14 runs and the rest come to about 35.6 min,
+       and the agreement runs keep dsm_ctrl on transistors.
+     - medium
+     - The agreement runs start first and the other eleven share five
+       cores in three rounds, so each must cost at most 55% of today's
+       CPU under the same load.
+     - Not built yet (``ci_time_two_cores`` in signoff/pending).
+   * - R23
+     - dout as +1 or -1 at R = 256 gives words of plus or minus 2^24, so a
+       25-bit word wraps a positive overload to the negative end.
+     - medium
+     - A 26-bit word for the sinc3 decimator.
+     - Not built yet (the decimator is listed in signoff/pending).
+   * - R24
+     - With sinks equal to the tail, the branch on the steered side of a
+       folded cascode carries nothing when the largest step steers the
+       pair fully, so its cascode cuts off at every corner.
+     - medium
+     - Sinks at 1.1 times the tail (5.5 uA at tt), so a fully steered
+       branch keeps 10% of the tail.
+     - Not built yet (listed in signoff/pending).
+   * - R25
+     - With 0.41 dB a seed, a mean of 8 seeds has a standard deviation of
+       0.145 dB, and a 0.3 dB bound between two disjoint sets fails one
+       fixed pair in about 14% of draws.
+     - low
+     - At least 34 seeds, run as one vector through the loop, so that
+       0.3 dB is 3 standard deviations.
+     - R25_COVER
+   * - R26
+     - The first integrator's noise aims took the tt sampled white noise
+       (8.4 uV) for ff_hot, which has 10.8 uV. A figure of merit of 165 dB
+       needs 92.5 dB at 28 uW, not 91 dB.
+     - low
+     - The aims restated: about 7 uV at tt for ota1's sampled white and
+       in-band noise together, cut by the excess noise factor and the
+       pair's area, not the current.
+     - Not built yet (listed in signoff/pending).
+
+
+2. Findings while building
+==========================
+
+The findings made while the design was built and repaired after the first
+whole circuit ran are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
      - Long whole-circuit runs glitch: in a 1300-cycle sine at tt int_rst
        pulsed to the supply for 2 ns at cycle 1141 and for a whole cycle at
        cycle 1248, with rst_n high, because ngspice mis-solved the kit
@@ -203,7 +331,7 @@ circuit was built, are given in the following table.
      - ``make long-tt`` (1344 cycles at -3 dBFS, recorded in the datasheet,
        section 6.1), and the record checks of the dc, transfer and offset
        benches.
-   * - R15
+   * - B2
      - The ota1 and ota2 benches built their own copy of the integrator
        network (Cs1 and Ci1 units of 15.66 um against 15.7 um in the
        integrator, Cs1 with its plates swapped), so a bench could drift from
@@ -215,7 +343,7 @@ circuit was built, are given in the following table.
      - Benches ``ota1`` and ``ota2`` at tt before and after: 80.5 dB,
        92.1 / 82.8 and 87.3 / 82.3 degrees for ota1, and 89.8 / 89.3 and
        88.2 / 84.9 degrees for ota2, as before.
-   * - R16
+   * - B3
      - ota1's gain with its outputs at vcm +/- 0.4 V was 64.4 dB at ff_hot
        against the 70 dB of the distortion budget, because the bias left
        0.37 V on the sinks and the NMOS cascode went into triode.
@@ -227,7 +355,7 @@ circuit was built, are given in the following table.
        125 C the gain over the swing is 66.6 to 68.3 dB, listed in
        signoff/pending.
      - Bench ``ota1`` at every corner, and ``make crossings``.
-   * - R17
+   * - B4
      - The kit's dlygate4sd3_1 leaks about 0.93 uA a cell at ss and 125 C,
        which added about 32 uW to the supply at that crossing, beyond the
        budget of a loop-powered transmitter.
@@ -236,8 +364,7 @@ circuit was built, are given in the following table.
        eight in each gap chain and three for each delayed phase.
      - Deck ``benches/delay_cells.sp`` at ss and ff, 125 C, the clkgen bench
        at every corner, and the power at the crossings (datasheet).
-
-   * - R18
+   * - B5
      - At the default reltol the whole-circuit decks set comparator
        decisions within about 2 mV of x2 = 0, where the comparator bench needs
        reltol = 1e-4 to resolve 0.1 mV.
@@ -247,7 +374,8 @@ circuit was built, are given in the following table.
        two cycles, and levels of 0.50000 and 0.50048 FS.
      - One dc run at tt with reltol = 1e-4 (datasheet), outside CI.
 
-2. Runs
+
+3. Runs
 =======
 
 The runs that cover the findings are recorded in the datasheet, with the
