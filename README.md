@@ -86,11 +86,17 @@ caught. The usable input range is +/-0.9 FS for DC and -1 dBFS for a sine
 
 The netlists, the synthesised logic and its SPICE, the layout of the first
 integrator and its extraction with the parallel fingers merged (which the
-whole-circuit benches simulate) are built from source by `make`. One command simulates the whole modulator at the typical corner at
-+0.5 FS and prints its decoded level (level_fs), the level error and the total
-power:
+whole-circuit benches simulate) are built from source by `make`. One command
+simulates the whole modulator at the typical corner at +0.5 FS beside the
+loop model (the agreement bench) and prints the decoded level (level_fs),
+its error (level_error_pct), the total power over the decoding window
+(power_uw) and the model's agreement with the record:
 
     make sim-tt
+
+It took 11 min 52 s from a built tree on 2026-12-24 at 22:34 UTC, with three
+other simulations on the machine, and printed level_fs = 0.5,
+level_error_pct = 0 and power_uw = 26.371.
 
 The tests run as CI runs them with:
 
