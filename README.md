@@ -94,7 +94,7 @@ its error (level_error_pct), the total power over the decoding window
 
     make sim-tt
 
-It took 11 min 52 s from a built tree on 2026-12-24 at 22:34 UTC, with three
+It took 11 min 52 s from a built tree on 2026-12-24, ending at 22:24 UTC, with three
 other simulations on the machine, and printed level_fs = 0.5,
 level_error_pct = 0 and power_uw = 26.371.
 
