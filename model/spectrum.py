@@ -2,6 +2,8 @@
 # spectrum.py : band-limited residual of a bitstream against a tone
 # ==============================================================================
 
+import functools
+
 import numpy as np
 from scipy import signal
 
@@ -43,11 +45,19 @@ def coherent_bin(frequency, points, clock=256e3):
     return near if near % 2 else near + 1
 
 
-def _band_bins(samples, tone_bin, band, clock, window):
-    """Windowed power spectrum, its scale and the tone's and noise bins.
+@functools.lru_cache(maxsize=8)
+def _weights(window, points):
+    weights = signal.get_window(window, points, fftbins=True)
+    weights.flags.writeable = False
+    return weights
 
-    The noise bins run up to `band`, less the bins that DC spreads over and,
-    if a tone is given, the tone's own.
+
+def _band_bins(samples, tone_bin, band, clock, window):
+    """Windowed power spectrum, its scale, the tone's bins and the noise in each bin.
+
+    The noise runs from bin 1 up to `band`. The bins that DC spreads over and
+    the tone's own bins hold noise as well, so each of these gaps takes the
+    mean of the nearest noise bins, twice as many as the gap is wide.
     """
     samples = np.asarray(samples, dtype=float)
     if window not in TONE_BINS:
@@ -60,14 +70,23 @@ def _band_bins(samples, tone_bin, band, clock, window):
     if tone_bin is not None and not (spread < tone_bin <= top - 1 - spread):
         raise ValueError(f"tone bin {tone_bin} must lie clear of DC inside the band of {top} bins")
 
-    weights = signal.get_window(window, points, fftbins=True)
+    weights = _weights(window, points)
     power = np.abs(np.fft.rfft(samples * weights)) ** 2
     tone = np.zeros(power.size, dtype=bool)
+    gaps = [np.arange(1, spread + 1)]
     if tone_bin is not None:
         tone[tone_bin - spread:tone_bin + spread + 1] = True
-    noise = np.zeros(power.size, dtype=bool)
-    noise[spread + 1:top + 1] = True
-    noise &= ~tone
+        gaps.append(np.flatnonzero(tone))
+
+    counted = np.zeros(power.size, dtype=bool)
+    counted[1:top + 1] = True
+    for gap in gaps:
+        counted[gap] = False
+    noise = np.where(counted, power, 0.0)
+    kept = np.flatnonzero(counted)
+    for gap in gaps:
+        nearest = kept[np.argsort(np.abs(kept - gap.mean()), kind="stable")[:2 * gap.size]]
+        noise[gap] = power[nearest].mean()
     return power, points * np.sum(weights ** 2), tone, noise
 
 
@@ -75,25 +94,26 @@ def sndr_db(samples, tone_bin, band=500.0, clock=256e3, window="blackmanharris")
     """In-band signal to noise and distortion of a tone on an exact FFT bin.
 
     The tone's power is taken from its bin and the bins either side that the
-    window spreads it over. Noise and distortion are every other bin up to
-    `band`, less the same number of bins at DC. Returns the ratio in dB and
-    the tone's amplitude in the samples' unit.
+    window spreads it over. Noise and distortion are the rest of the band from
+    bin 1 up to `band`, with the bins under the tone and at DC taken from their
+    neighbours. Returns the ratio in dB and the tone's amplitude in the
+    samples' unit.
     """
     power, scale, tone, noise = _band_bins(samples, tone_bin, band, clock, window)
-    if not noise.any() or power[noise].sum() <= 0:
-        raise ValueError("no noise bins in the band")
+    if noise.sum() <= 0:
+        raise ValueError("no noise in the band")
     amplitude = 2 * np.sqrt(power[tone].sum() / scale)
-    return float(10 * np.log10(power[tone].sum() / power[noise].sum())), float(amplitude)
+    return float(10 * np.log10(power[tone].sum() / noise.sum())), float(amplitude)
 
 
 def noise_power(samples, tone_bin=None, band=500.0, clock=256e3, window="blackmanharris"):
-    """In-band power of a record less its DC bins and, if given, its tone's bins.
+    """In-band noise power of a record, less its DC and, if given, its tone.
 
-    The bins are those that sndr_db counts as noise, scaled so that a sine of
-    amplitude A on a bin would read A^2 / 2, in the samples' unit squared.
+    The noise is what sndr_db counts, scaled so that a sine of amplitude A on
+    a bin would read A^2 / 2, in the samples' unit squared.
     """
-    power, scale, _, noise = _band_bins(samples, tone_bin, band, clock, window)
-    return float(2 * power[noise].sum() / scale)
+    _, scale, _, noise = _band_bins(samples, tone_bin, band, clock, window)
+    return float(2 * noise.sum() / scale)
 
 
 def sndr_with_noise_db(samples, tone_bin, added_power, band=500.0, clock=256e3, window="blackmanharris"):
@@ -119,3 +139,11 @@ def worst_tone(sndr_by_tone):
         raise ValueError(f"a tone's SNDR is not finite: {values}")
     tone = min(values, key=values.get)
     return tone, values[tone]
+
+
+def power_mean_db(ratios_db):
+    """The ratio (dB) of the mean noise power over several runs, each run's ratio given in dB."""
+    ratios = np.asarray(ratios_db, dtype=float)
+    if ratios.ndim != 1 or ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise ValueError(f"need one finite ratio a run: {ratios_db!r}")
+    return float(-10 * np.log10(np.mean(10 ** (-ratios / 10))))

@@ -57,16 +57,31 @@ def tone_with_noise(points, tone_bin, amplitude, noise_rms, seed=1):
 
 @pytest.mark.parametrize("window", ["blackmanharris", "hann"])
 def test_sndr_of_a_tone_in_white_noise(window):
-    # white noise of rms s spreads s^2 evenly up to 128 kHz, so the band
-    # holds s^2 times 500/128000 less the few bins left out at DC and the tone
+    # white noise of rms s spreads s^2 evenly up to 128 kHz, so the band's
+    # 128 bins hold s^2 times 500/128000
     points, amplitude, rms = 65536, 0.5, 1e-3
     bits = spectrum.coherent_bin(250, points)
     measured, level = spectrum.sndr_db(tone_with_noise(points, bits, amplitude, rms), bits, window=window)
     band_bins = int(500 * points / 256e3)
-    kept = band_bins - (spectrum.TONE_BINS[window] + 1) - (2 * spectrum.TONE_BINS[window] + 1)
-    expected = 10 * np.log10((amplitude ** 2 / 2) / (rms ** 2 * kept / (points / 2)))
+    expected = 10 * np.log10((amplitude ** 2 / 2) / (rms ** 2 * band_bins / (points / 2)))
     assert measured == pytest.approx(expected, abs=0.5)
     assert level == pytest.approx(amplitude, rel=1e-3)
+
+
+# One record's band power spreads by about 15%, so 600 records hold the mean
+# to 0.025 dB. Leaving the bins at DC and under the tone out of the sum reads
+# 0.11 dB low without a tone and 0.36 dB low with one.
+def test_white_noise_reads_its_power_in_band():
+    points, rms, tone_bins = 65536, 1e-3, (None, 27, 113)
+    generator = np.random.default_rng(11)
+    reads = {tone_bin: [] for tone_bin in tone_bins}
+    for _ in range(600):
+        record = generator.normal(0.0, rms, points)
+        for tone_bin in tone_bins:
+            reads[tone_bin].append(spectrum.noise_power(record, tone_bin))
+    expected = rms ** 2 * 500 / 128e3
+    for tone_bin in tone_bins:
+        assert 10 * np.log10(np.mean(reads[tone_bin]) / expected) == pytest.approx(0.0, abs=0.07), tone_bin
 
 
 def test_sndr_follows_the_tone_amplitude():
@@ -109,3 +124,21 @@ def test_sndr_refuses_garbled_records(samples):
 def test_sndr_refuses_an_unknown_window():
     with pytest.raises(ValueError):
         spectrum.sndr_db(np.ones(4096), 2, window="flattop")
+
+
+# ------------------------------------------------------------------------------
+# Power mean over runs
+# ------------------------------------------------------------------------------
+
+def test_power_mean_is_the_ratio_of_the_mean_noise():
+    # 80 and 90 dB: noise of 1e-8 and 1e-9 against the tone, mean 5.5e-9
+    expected = -10 * np.log10(5.5e-9)
+    assert spectrum.power_mean_db([80.0, 90.0]) == pytest.approx(expected)
+    assert spectrum.power_mean_db([90.0, 80.0]) == pytest.approx(expected)
+    assert spectrum.power_mean_db([86.0]) == pytest.approx(86.0)
+
+
+@pytest.mark.parametrize("ratios", [[], [80.0, np.nan], [[80.0, 90.0]]])
+def test_power_mean_refuses_garbled_ratios(ratios):
+    with pytest.raises(ValueError):
+        spectrum.power_mean_db(ratios)
