@@ -34,11 +34,8 @@ def main():
     for line in budget.budget_lines(budget.error_budget(model)):
         print(line)
 
-    tones = budget.sndr_three_tones(model)
-    for hz, value in sorted(tones.sndr_db.items()):
-        print(f"sndr_{hz:.0f}hz_db = {value:.2f}")
-    print(f"worst_tone_hz = {tones.worst_hz:.0f}")
-    print(f"sndr_db = {tones.worst_db:.2f}")
+    for line in budget.sndr_lines(budget.sndr_three_tones(model)):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -15,6 +15,9 @@ AMPLITUDE = 0.7079          # -3 dBFS
 POINTS = 65536
 CLOCK = 256e3
 SEED = 1
+# Noise seeds of the SNDR. One seed's figure moves by about 0.4 dB, so the
+# power mean of 40 is held to about 0.07 dB.
+SEEDS = tuple(range(1, 41))
 # starting phases of each tone in the budget, averaged to smooth the
 # quantization noise, which moves by about 1.5 dB rms from run to run
 BUDGET_PHASES = 8
@@ -53,27 +56,67 @@ def to_uv(power):
 
 @dataclasses.dataclass
 class ThreeTones:
-    sndr_db:  dict      # by tone (Hz)
-    bins:     dict      # by tone (Hz)
-    worst_hz: float
-    worst_db: float
+    sndr_db:    dict    # by tone (Hz), power mean over the seeds
+    spread_db:  dict    # by tone (Hz), standard deviation of the seeds' figures
+    seeds_db:   dict    # by tone (Hz), one figure a seed
+    bins:       dict    # by tone (Hz)
+    worst_hz:   float
+    worst_db:   float
 
 
-def sndr_three_tones(params, points=POINTS, seed=SEED):
-    """SNDR of -3 dBFS tones near 100, 250 and 440 Hz and the worst of them.
+def three_tones(seeds_db, bins):
+    """Each tone's SNDR as the power mean of its seeds' figures, and the worst tone.
 
-    seed None leaves every noise source out, flicker noise included.
+    The power mean is the SNDR of the mean noise-and-distortion power, each
+    seed's taken against its own tone.
     """
-    added = 0.0 if seed is None else flicker_power(params)
-    cycles = np.arange(points)
-    sndr, bins = {}, tone_bins(points)
-    # one run a tone: a single record runs faster on floats than three on arrays
-    for index, (hz, tone_bin) in enumerate(bins.items()):
-        tone = AMPLITUDE * np.sin(2 * np.pi * tone_bin * cycles / points)
-        bits, _, _ = loop.simulate(tone, params, noise_seed=None if seed is None else seed + index)
-        sndr[hz] = spectrum.sndr_with_noise_db(bits, tone_bin, added, clock=CLOCK)[0]
+    sndr, spread, figures = {}, {}, {}
+    for hz, values in seeds_db.items():
+        figures[hz] = np.asarray(values, dtype=float)
+        sndr[hz] = spectrum.power_mean_db(figures[hz])
+        spread[hz] = float(np.std(figures[hz], ddof=1)) if figures[hz].size > 1 else 0.0
     worst_hz, worst_db = spectrum.worst_tone(sndr)
-    return ThreeTones(sndr, bins, worst_hz, worst_db)
+    return ThreeTones(sndr, spread, figures, dict(bins), worst_hz, worst_db)
+
+
+def sndr_three_tones(params, points=POINTS, seeds=SEEDS):
+    """SNDR of -3 dBFS tones near 100, 250 and 440 Hz over a set of noise seeds.
+
+    Every tone runs once with each seed, all side by side in one vector, and
+    each column's noise comes from its own seed and tone. seeds None leaves
+    every noise source out, flicker included, and runs each tone once.
+    """
+    inputs, tones, bins = tone_inputs(points)
+    seeds_db = {hz: [] for hz in tones}
+    if seeds is None:
+        # one run a tone: a single record runs faster on floats than three on arrays
+        for k, hz in enumerate(tones):
+            bits, _, _ = loop.simulate(inputs[:, k], params)
+            seeds_db[hz].append(spectrum.sndr_db(bits, bins[k], clock=CLOCK)[0])
+        return three_tones(seeds_db, dict(zip(tones, bins)))
+
+    seeds = [int(seed) for seed in seeds]
+    if not seeds or len(set(seeds)) != len(seeds):
+        raise ValueError(f"the noise seeds must be distinct, and there must be some: {seeds}")
+    column_seeds = [(seed, k) for k in range(len(tones)) for seed in seeds]
+    bits, _, _ = loop.simulate(np.repeat(inputs, len(seeds), axis=1), params, column_seeds=column_seeds)
+    added = flicker_power(params)
+    for column, (_, k) in enumerate(column_seeds):
+        seeds_db[tones[k]].append(spectrum.sndr_with_noise_db(bits[:, column], bins[k], added, clock=CLOCK)[0])
+    return three_tones(seeds_db, dict(zip(tones, bins)))
+
+
+def sndr_lines(result):
+    """The SNDR as the command prints it, each tone first and the worst last."""
+    lines = []
+    for hz in sorted(result.sndr_db):
+        lines.append(f"sndr_{hz:.0f}hz_db = {result.sndr_db[hz]:.2f}")
+        lines.append(f"sndr_{hz:.0f}hz_spread_db = {result.spread_db[hz]:.2f}")
+    lines.append(f"sndr_seeds = {len(result.seeds_db[result.worst_hz])}")
+    lines.append(f"worst_tone_hz = {result.worst_hz:.0f}")
+    lines.append(f"sndr_spread_db = {result.spread_db[result.worst_hz]:.2f}")
+    lines.append(f"sndr_db = {result.worst_db:.2f}")
+    return lines
 
 
 def in_band_noise_uv(params, level=0.0, points=POINTS, seed=SEED):

@@ -175,20 +175,30 @@ class Model:
         return x1_next, x2_next
 
 
-def simulate(u, params, x1=0.0, x2=0.0, y_prev=1.0, noise_seed=None):
+def simulate(u, params, x1=0.0, x2=0.0, y_prev=1.0, noise_seed=None, column_seeds=None):
     """Iterate the loop with its errors for an input u (FS per cycle).
 
     Returns y, x1 and x2 as run() does. u may also hold one record a column
     (cycles by runs), which runs them side by side with one start state.
-    noise_seed None leaves the noise out; otherwise kT/C and ota1's sampled
-    white noise are added to u as seeded Gaussian samples.
+    kT/C and ota1's sampled white noise are added to u as seeded Gaussian
+    samples: from one generator seeded with noise_seed, or from one generator
+    a column seeded with each entry of column_seeds, so that a column's noise
+    does not depend on the others. With neither seed the noise is left out.
     """
     model = Model(params)
     u = np.asarray(u, dtype=float)
     if u.ndim not in (1, 2) or u.shape[0] == 0 or not np.all(np.isfinite(u)):
         raise ValueError("the input must be a finite record, one column a run")
-    if noise_seed is not None and model.noise_sigma > 0:
-        u = u + model.noise_sigma * np.random.default_rng(noise_seed).standard_normal(u.shape)
+    if noise_seed is not None and column_seeds is not None:
+        raise ValueError("give noise_seed or column_seeds, not both")
+    if column_seeds is not None and (u.ndim != 2 or len(column_seeds) != u.shape[1]):
+        raise ValueError("column_seeds needs one seed a column of a two-dimensional input")
+    if model.noise_sigma > 0:
+        if noise_seed is not None:
+            u = u + model.noise_sigma * np.random.default_rng(noise_seed).standard_normal(u.shape)
+        elif column_seeds is not None:
+            noise = [np.random.default_rng(seed).standard_normal(u.shape[0]) for seed in column_seeds]
+            u = u + model.noise_sigma * np.column_stack(noise)
 
     y = np.empty(u.shape)
     state1 = np.empty((u.shape[0] + 1,) + u.shape[1:])

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from model import loop
+from model.parameters import Parameters
 
 
 def test_first_cycles_by_hand():
@@ -28,3 +29,16 @@ def test_state_swing_for_a_minus_3_dbfs_sine():
     _, x1, x2 = loop.run(tone)
     assert 0.6 < np.abs(x1).max() <= 0.80
     assert 0.5 < np.abs(x2).max() <= 0.80
+
+
+def test_each_column_takes_the_noise_of_its_own_seed():
+    noisy = Parameters(ktc_uvrms=20.0, white_uvrms=10.0, slew1_v_us=2.0, loop1_mhz=2.0)
+    tone = 0.7 * np.sin(2 * np.pi * 27 * np.arange(8192) / 65536)
+    side_by_side, _, _ = loop.simulate(np.column_stack([tone] * 3), noisy, column_seeds=[5, 6, 7])
+    alone, _, _ = loop.simulate(tone, noisy, noise_seed=6)
+    assert np.array_equal(side_by_side[:, 1], alone)
+    assert not np.array_equal(side_by_side[:, 0], alone)
+    with pytest.raises(ValueError):
+        loop.simulate(tone, noisy, column_seeds=[5])
+    with pytest.raises(ValueError):
+        loop.simulate(np.column_stack([tone] * 3), noisy, column_seeds=[5, 6])

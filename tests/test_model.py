@@ -33,7 +33,7 @@ def test_ideal_model_is_the_loop_equations():
 
 def test_ideal_loop_gives_the_quantization_figure():
     # the architecture gives 97 to 101 dB for the ideal loop
-    result = budget.sndr_three_tones(Parameters.ideal(), seed=None)
+    result = budget.sndr_three_tones(Parameters.ideal(), seeds=None)
     assert result.bins == {100.0: 27, 250.0: 65, 440.0: 113}
     assert 96.0 <= result.worst_db <= 102.0
     assert result.worst_db == min(result.sndr_db.values())
@@ -240,10 +240,48 @@ def test_missing_or_garbled_figure_fails(key, value):
 # Typical figures and budget
 # ------------------------------------------------------------------------------
 
-def test_typical_figures_give_about_90_db():
-    # noise of 5.7, 7.9 and 10 uV over 6 uV of quantization: 15 uV, 89.4 dB
-    result = budget.sndr_three_tones(parameters.from_figures(typical_figures()))
-    assert 87.5 <= result.worst_db <= 91.5
+def test_typical_figures_give_about_90_db_on_any_seed_set():
+    # noise of 5.7, 7.9 and 10 uV over 6 uV of quantization: 15 uV, 89.4 dB.
+    # One seed's figure spreads by about 0.4 dB, so two disjoint sets of 34 or
+    # more differ by 0.1 dB rms, and 0.3 dB is three times that.
+    params = parameters.from_figures(typical_figures())
+    first = budget.sndr_three_tones(params)
+    second = budget.sndr_three_tones(params, seeds=range(1001, 1001 + len(budget.SEEDS)))
+    assert len(budget.SEEDS) >= 34
+    assert 87.5 <= first.worst_db <= 91.5
+    assert abs(first.worst_db - second.worst_db) <= 0.3
+    for hz in budget.TONES_HZ:
+        assert first.sndr_db[hz] == pytest.approx(spectrum.power_mean_db(first.seeds_db[hz]))
+        assert first.seeds_db[hz].size == len(budget.SEEDS)
+        assert 0.1 < first.spread_db[hz] < 1.0
+
+
+def printed(lines, name):
+    values = [float(line.split(" = ")[1]) for line in lines if line.split(" = ")[0] == name]
+    assert len(values) == 1, name
+    return values[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_printed_sndr_is_the_power_mean_of_the_seeds(order):
+    # 100 Hz has the higher arithmetic mean (88 dB) and the lower power mean
+    # (82.60 dB, from noise of 1e-8 and 1.585e-10), so it is the worst tone
+    seeds_db = {100.0: [80.0, 96.0][::order], 250.0: [85.0, 85.5][::order], 440.0: [90.0, 91.0][::order]}
+    result = budget.three_tones(seeds_db, budget.tone_bins())
+    lines = budget.sndr_lines(result)
+    expected = -10 * math.log10((1e-8 + 10 ** -9.6) / 2)
+    assert printed(lines, "sndr_db") == pytest.approx(expected, abs=0.005)
+    assert printed(lines, "worst_tone_hz") == 100.0
+    assert printed(lines, "sndr_spread_db") == pytest.approx(16 / math.sqrt(2), abs=0.005)
+    assert printed(lines, "sndr_seeds") == 2
+    assert printed(lines, "sndr_250hz_db") == pytest.approx(-10 * math.log10((10 ** -8.5 + 10 ** -8.55) / 2), abs=0.005)
+    assert printed(lines, "sndr_440hz_spread_db") == pytest.approx(math.sqrt(0.5), abs=0.005)
+
+
+def test_seed_set_must_be_distinct_and_not_empty():
+    for seeds in ([], [3, 3]):
+        with pytest.raises(ValueError):
+            budget.sndr_three_tones(Parameters.ideal(), points=32768, seeds=seeds)
 
 
 def test_budget_puts_each_term_in_its_own_line():

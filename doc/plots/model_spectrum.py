@@ -19,14 +19,14 @@ parser.add_argument("png")
 parser.add_argument("--command", required=True, help="command that made the run")
 args = parser.parse_args()
 
-# the worst tone again, with the seed that the bench gave it
+# the worst tone again, with the first of the bench's seeds
 model = parameters.from_figures(json.loads((args.run / "figures.json").read_text()))
 tones = budget.sndr_three_tones(model)
 index = list(tones.bins).index(tones.worst_hz)
 tone_bin = tones.bins[tones.worst_hz]
 cycles = np.arange(budget.POINTS)
 tone = budget.AMPLITUDE * np.sin(2 * np.pi * tone_bin * cycles / budget.POINTS)
-bits, _, _ = loop.simulate(tone, model, noise_seed=budget.SEED + index)
+bits, _, _ = loop.simulate(tone, model, noise_seed=(budget.SEEDS[0], index))
 
 weights = signal.get_window("blackmanharris", bits.size, fftbins=True)
 power = np.abs(np.fft.rfft(bits * weights)) ** 2
@@ -40,7 +40,8 @@ axis.set_xlim(10, budget.CLOCK / 2)
 axis.set_ylim(-180, 5)
 axis.set_xlabel("frequency (Hz)")
 axis.set_ylabel("power (dB to the tone)")
-axis.set_title(f"{model.corner}: {tones.worst_hz:.0f} Hz at -3 dBFS, SNDR {tones.worst_db:.1f} dB "
-               "(flicker added to the figure, not drawn)", fontsize=8)
+axis.set_title(f"{model.corner}: {tones.worst_hz:.0f} Hz at -3 dBFS, SNDR {tones.worst_db:.1f} dB over "
+               f"{len(budget.SEEDS)} seeds, seed {budget.SEEDS[0]} drawn (flicker added to the figure, not drawn)",
+               fontsize=8)
 axis.legend(fontsize=8)
 figure.save(plot, args.png, "model_spectrum.py", args.command)
