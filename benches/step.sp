@@ -53,28 +53,19 @@ let summing = v(xint1.sum_p) - v(xint1.sum_n)
 meas tran residual find summing at=p2_fall
 let residual_mv = residual * 1e3
 
-* slope from 30% to 70% of each step; x1 slews there, and x2's smaller step
-* may settle linearly, which makes its figure a lower bound of the slew rate
-let x1_30 = x1_start + 0.3*(x1_end - x1_start)
-let x1_70 = x1_start + 0.7*(x1_end - x1_start)
-meas tran t1_30 when x1=$&x1_30 cross=1 from=p2_rise to=p2_fall
-meas tran t1_70 when x1=$&x1_70 cross=1 from=p2_rise to=p2_fall
-let slew_v_us = 0.4*abs(x1_end - x1_start) / (t1_70 - t1_30) * 1e-6
 let x2 = v(x2p) - v(x2n)
 meas tran x2_start find x2 at=p2_rise
 meas tran x2_end find x2 at=p2_fall
-let x2_30 = x2_start + 0.3*(x2_end - x2_start)
-let x2_70 = x2_start + 0.7*(x2_end - x2_start)
-meas tran t2_30 when x2=$&x2_30 cross=1 from=p2_rise to=p2_fall
-meas tran t2_70 when x2=$&x2_70 cross=1 from=p2_rise to=p2_fall
-let slew2_v_us = 0.4*abs(x2_end - x2_start) / (t2_70 - t2_30) * 1e-6
 let step2_fs = (x2_end - x2_start) / 0.9
+
+* waveforms for the slopes, read by step_post.py
+set wr_singlescale
+set wr_vecnames
+wrdata step_wave.txt v(p2) x1 x2
 
 echo "slew_us = $&slew_us"
 echo "step_fs = $&step_fs"
 echo "residual_mv = $&residual_mv"
-echo "slew_v_us = $&slew_v_us"
-echo "slew2_v_us = $&slew2_v_us"
 echo "step2_fs = $&step2_fs"
 .endc
 .end
