@@ -21,7 +21,9 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
 # deck, post script, figures that it must print
 DECKS = {
     "ota2":          ("benches/ota2.sp", None, ["gain_db", "gbw_mhz", "loop_mhz"]),
-    "step":          ("benches/step.sp", None, ["slew_v_us", "slew2_v_us", "slew_us", "step_fs", "residual_mv"]),
+    "step":          ("benches/step.sp", "benches/step_post.py",
+                      ["slew_v_us", "slew2_v_us", "slew_us", "step_fs", "residual_mv"]),
+    "tail":          ("benches/ota_tail.sp", None, ["ota1_ua", "ota2_ua"]),
     "noise":         ("benches/noise.sp", "benches/noise_post.py",
                       ["ota_band_uvrms", "ota_sampled_white_uvrms", "ktc_uvrms", "white_nv", "tau_ns"]),
     "comparator":    ("benches/comparator_threshold.sp", None, ["offset_mv", "hysteresis_mv"]),
@@ -86,7 +88,7 @@ def deck_figures(work, name):
     if failure:
         raise RuntimeError(f"{name}: '{failure.group(0).strip()}' in {folder / 'run.log'}")
     if post:
-        text = run([sys.executable, str(ROOT / post)], folder, "post.log")
+        text += run([sys.executable, str(ROOT / post)], folder, "post.log")
     return {f"{name}.{key}": value for key, value in figures_of(text, wanted, name).items()}
 
 

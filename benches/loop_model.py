@@ -24,12 +24,15 @@ def main():
         if name != "corner":
             print(f"{name.replace('.', '_')} = {value:.6g}")
 
-    # parameters as the model took them
+    # parameters as the model took them, each slew rate beside its bound
     model = parameters.from_figures(figures)
     for field in dataclasses.fields(model):
         value = getattr(model, field.name)
         if isinstance(value, float):
             print(f"param_{field.name} = {value:.6g}")
+        if field.name in ("slew1_v_us", "slew2_v_us"):
+            bound = getattr(model, field.name.replace("_v_us", "_bound_v_us"))
+            print(f"{field.name.replace('_v_us', '_bound_v_us')} = {bound:.6g}")
 
     for line in budget.budget_lines(budget.error_budget(model)):
         print(line)

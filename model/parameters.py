@@ -48,6 +48,10 @@ class Parameters:
     loop2_mhz:                  float = math.inf
     slew2_v_us:                 float = math.inf
 
+    # tail current of each OTA (uA)
+    tail1_ua:                   float = math.inf
+    tail2_ua:                   float = math.inf
+
     # integrating phase (us)
     phase_us:                   float = PHASE_US
 
@@ -87,10 +91,36 @@ class Parameters:
     def r(self):
         return self.cs2a_pf / (self.cs2a_pf + self.cs2b_pf)
 
+    @property
+    def load1_total_pf(self):
+        return output_load(self.cs1_pf, self.ci1_pf, self.cp1_pf, self.load1_pf)
+
+    @property
+    def load2_total_pf(self):
+        return output_load(self.cs2a_pf + self.cs2b_pf, self.ci2_pf, self.cp2_pf, self.load2_pf)
+
+    @property
+    def slew1_bound_v_us(self):
+        return self.tail1_ua / self.load1_total_pf
+
+    @property
+    def slew2_bound_v_us(self):
+        return self.tail2_ua / self.load2_total_pf
+
+
+def output_load(cs, ci, cp, load):
+    """Capacitance on each output while it integrates (pF): Ci in series with
+    the summing node's Cs and Cp, beside the load beyond Ci."""
+    return load + ci * (cs + cp) / (ci + cs + cp)
+
 
 # ------------------------------------------------------------------------------
 # Block-run figures
 # ------------------------------------------------------------------------------
+# An OTA slews its differential output at no more than its tail current over
+# the load on each side, so a slew rate above twice that is a misread step.
+SLEW_MARGIN = 2.0
+
 # key: (field, lowest, highest), each bound inclusive
 FIGURES = {
     "temp_c":                     ("temp_c",                  -60.0,  175.0),
@@ -102,8 +132,10 @@ FIGURES = {
     "ota2.gain_db":               ("gain2_db",                 20.0,  160.0),
     "ota2.gbw_mhz":               (None,                        0.01, 1000.0),
     "ota2.loop_mhz":              ("loop2_mhz",                 0.01, 1000.0),
-    "step.slew_v_us":             ("slew1_v_us",                0.001, 1000.0),
-    "step.slew2_v_us":            ("slew2_v_us",                0.001, 1000.0),
+    "step.slew_v_us":             ("slew1_v_us",                0.001,   10.0),
+    "step.slew2_v_us":            ("slew2_v_us",                0.001,   10.0),
+    "tail.ota1_ua":               ("tail1_ua",                  0.001,  100.0),
+    "tail.ota2_ua":               ("tail2_ua",                  0.001,  100.0),
     "step.slew_us":               (None,                        0.0,   10.0),
     "step.step_fs":               (None,                       -2.0,    2.0),
     "step.residual_mv":           (None,                     -900.0,  900.0),
@@ -155,4 +187,12 @@ def from_figures(figures):
 
     if values["cp1_pf"] >= values["ci1_pf"] + values["cs1_pf"]:
         raise ValueError(f"block figure caps.cp1_pf = {values['cp1_pf']} exceeds Cs1 and Ci1 together")
-    return Parameters(corner=corner.strip(), **values)
+    params = Parameters(corner=corner.strip(), **values)
+
+    for key, slew, bound, tail, load in (
+            ("step.slew_v_us", params.slew1_v_us, params.slew1_bound_v_us, "tail.ota1_ua", params.load1_total_pf),
+            ("step.slew2_v_us", params.slew2_v_us, params.slew2_bound_v_us, "tail.ota2_ua", params.load2_total_pf)):
+        if slew > SLEW_MARGIN * bound:
+            raise ValueError(f"block figure {key} = {slew:.4g} exceeds {SLEW_MARGIN:g} times the {bound:.4g} V/us "
+                             f"that {tail} = {figures[tail]:.4g} gives into {load:.4g} pF")
+    return params

@@ -212,7 +212,8 @@ def test_figures_build_the_parameters():
     assert params.corner == "tt"
     assert (params.a1, params.a2, params.r) == (0.25, 0.5, 0.5)
     assert params.gain1_db == 76.337 and params.swing_gain1_db == 74.52
-    assert params.slew1_v_us == 1.6582 and params.loop2_mhz == 1.0462
+    assert params.slew1_v_us == 2.0008 and params.loop2_mhz == 1.0462
+    assert params.tail1_ua == 4.8188 and params.tail2_ua == 0.95711
     assert params.flicker_uvrms == 10.0 and params.ktc_uvrms == 5.7 and params.white_uvrms == 7.9
 
 
@@ -223,6 +224,8 @@ def test_figures_build_the_parameters():
     ("caps.ci1_pf", -8.0),
     ("caps.cp1_pf", 20.0),
     ("step.slew_v_us", 0.0),
+    ("step.slew2_v_us", 96.35),
+    ("tail.ota2_ua", None),
     ("comparator.offset_mv", True),
     ("corner", ""),
 ])
@@ -234,6 +237,29 @@ def test_missing_or_garbled_figure_fails(key, value):
         figures[key] = value
     with pytest.raises(ValueError, match=key.replace(".", r"\.")):
         parameters.from_figures(figures)
+
+
+def test_slew_rate_is_held_to_what_the_tail_current_gives():
+    # Into Ci1 = 8 pF in series with Cs1 + Cp = 2.5 pF, beside 0.4 pF, each
+    # output of ota1 sees 2.305 pF; ota2 sees 0.625 pF. The typical tails of
+    # 4.82 and 0.957 uA give 2.09 and 1.53 V/us.
+    params = parameters.from_figures(typical_figures())
+    assert params.load1_total_pf == pytest.approx(0.4 + 8 * 2.5 / 10.5)
+    assert params.slew1_bound_v_us == pytest.approx(4.8188 / 2.30476, rel=1e-4)
+    assert params.slew2_bound_v_us == pytest.approx(0.95711 / 0.625, rel=1e-4)
+
+    # ota2's tail ten times short, with the slew rate that it then gives, is taken
+    figures = typical_figures() | {"tail.ota2_ua": 0.0957, "step.slew2_v_us": 0.0888}
+    assert parameters.from_figures(figures).slew2_v_us == 0.0888
+
+    for tail, slew in (("tail.ota1_ua", "step.slew_v_us"), ("tail.ota2_ua", "step.slew2_v_us")):
+        figures = typical_figures()
+        bound = figures[tail] / (params.load1_total_pf if tail == "tail.ota1_ua" else params.load2_total_pf)
+        figures[slew] = 1.99 * bound
+        parameters.from_figures(figures)
+        figures[slew] = 2.01 * bound
+        with pytest.raises(ValueError, match=slew.replace(".", r"\.")):
+            parameters.from_figures(figures)
 
 
 # ------------------------------------------------------------------------------
