@@ -132,6 +132,7 @@ FIGURES = {
     "ota2.gain_db":               ("gain2_db",                 20.0,  160.0),
     "ota2.gbw_mhz":               (None,                        0.01, 1000.0),
     "ota2.loop_mhz":              ("loop2_mhz",                 0.01, 1000.0),
+    # about three times the fastest that a tail gives, ota1's 3.2 V/us at ff_hot
     "step.slew_v_us":             ("slew1_v_us",                0.001,   10.0),
     "step.slew2_v_us":            ("slew2_v_us",                0.001,   10.0),
     "tail.ota1_ua":               ("tail1_ua",                  0.001,  100.0),

@@ -114,9 +114,9 @@ def test_gain_over_swing_follows_the_square_law():
 # step_fs = -0.42664, p2 high for 1.946 us; ota1 gain_db = 75.361,
 # out_swing_gain_db = 74.0, gbw_mhz = 2.1851, loop_mhz = 1.68. The slew rate is
 # read from the same run's waveform: x1 falls at 1.26 V/us (differential)
-# from 0.2 to 0.8 us after p2 rises. The bench's own slew_v_us (1.12) is
-# taken from 30% to 70% of the step, where the slope already bends into the
-# linear tail. cp1 = Ci1 / beta - Ci1 - Cs1 = 0.41 pF with beta = 1.68 / 2.1851.
+# from 0.2 to 0.8 us after p2 rises, and the bench's slew_v_us, read from the
+# farthest point of the kick, gives 1.257. cp1 = Ci1 / beta - Ci1 - Cs1 =
+# 0.41 pF with beta = 1.68 / 2.1851.
 SS_COLD = dict(cs=2.0, ci=8.0, cp=0.41, load=parameters.LOAD1_PF, gain_db=75.361,
                swing_gain_db=74.0, loop_mhz=1.68, slew_v_us=1.26, phase_us=1.946, limit=1.1)
 
