@@ -4,8 +4,9 @@
 * ==============================================================================
 * The outputs are held at vcm and the inputs are split by 0.6 V about vcmi,
 * so the whole tail current flows into one folding node. The two output
-* currents then differ by the tail current for as long as the steered
-* side's cascode conducts, and that difference is what slews an integrator.
+* currents then differ by close to the tail current (ota2 at tt: 0.957 uA
+* against 0.994 uA in its tail device), for as long as the steered side's
+* cascode conducts, and that difference is what slews an integrator.
 
 * ------------------------------------------------------------------------------
 * Supply, bias and references
