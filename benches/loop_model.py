@@ -24,21 +24,21 @@ def main():
         if name != "corner":
             print(f"{name.replace('.', '_')} = {value:.6g}")
 
-    # parameters as the model took them
+    # parameters as the model took them, each slew rate beside its bound
     model = parameters.from_figures(figures)
     for field in dataclasses.fields(model):
         value = getattr(model, field.name)
         if isinstance(value, float):
             print(f"param_{field.name} = {value:.6g}")
+        if field.name in ("slew1_v_us", "slew2_v_us"):
+            bound = getattr(model, field.name.replace("_v_us", "_bound_v_us"))
+            print(f"{field.name.replace('_v_us', '_bound_v_us')} = {bound:.6g}")
 
     for line in budget.budget_lines(budget.error_budget(model)):
         print(line)
 
-    tones = budget.sndr_three_tones(model)
-    for hz, value in sorted(tones.sndr_db.items()):
-        print(f"sndr_{hz:.0f}hz_db = {value:.2f}")
-    print(f"worst_tone_hz = {tones.worst_hz:.0f}")
-    print(f"sndr_db = {tones.worst_db:.2f}")
+    for line in budget.sndr_lines(budget.sndr_three_tones(model)):
+        print(line)
 
 
 if __name__ == "__main__":

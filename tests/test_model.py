@@ -33,7 +33,7 @@ def test_ideal_model_is_the_loop_equations():
 
 def test_ideal_loop_gives_the_quantization_figure():
     # the architecture gives 97 to 101 dB for the ideal loop
-    result = budget.sndr_three_tones(Parameters.ideal(), seed=None)
+    result = budget.sndr_three_tones(Parameters.ideal(), seeds=None)
     assert result.bins == {100.0: 27, 250.0: 65, 440.0: 113}
     assert 96.0 <= result.worst_db <= 102.0
     assert result.worst_db == min(result.sndr_db.values())
@@ -114,9 +114,9 @@ def test_gain_over_swing_follows_the_square_law():
 # step_fs = -0.42664, p2 high for 1.946 us; ota1 gain_db = 75.361,
 # out_swing_gain_db = 74.0, gbw_mhz = 2.1851, loop_mhz = 1.68. The slew rate is
 # read from the same run's waveform: x1 falls at 1.26 V/us (differential)
-# from 0.2 to 0.8 us after p2 rises. The bench's own slew_v_us (1.12) is
-# taken from 30% to 70% of the step, where the slope already bends into the
-# linear tail. cp1 = Ci1 / beta - Ci1 - Cs1 = 0.41 pF with beta = 1.68 / 2.1851.
+# from 0.2 to 0.8 us after p2 rises, and the bench's slew_v_us, read from the
+# farthest point of the kick, gives 1.257. cp1 = Ci1 / beta - Ci1 - Cs1 =
+# 0.41 pF with beta = 1.68 / 2.1851.
 SS_COLD = dict(cs=2.0, ci=8.0, cp=0.41, load=parameters.LOAD1_PF, gain_db=75.361,
                swing_gain_db=74.0, loop_mhz=1.68, slew_v_us=1.26, phase_us=1.946, limit=1.1)
 
@@ -212,7 +212,8 @@ def test_figures_build_the_parameters():
     assert params.corner == "tt"
     assert (params.a1, params.a2, params.r) == (0.25, 0.5, 0.5)
     assert params.gain1_db == 76.337 and params.swing_gain1_db == 74.52
-    assert params.slew1_v_us == 1.6582 and params.loop2_mhz == 1.0462
+    assert params.slew1_v_us == 2.0008 and params.loop2_mhz == 1.0462
+    assert params.tail1_ua == 4.8188 and params.tail2_ua == 0.95711
     assert params.flicker_uvrms == 10.0 and params.ktc_uvrms == 5.7 and params.white_uvrms == 7.9
 
 
@@ -223,6 +224,8 @@ def test_figures_build_the_parameters():
     ("caps.ci1_pf", -8.0),
     ("caps.cp1_pf", 20.0),
     ("step.slew_v_us", 0.0),
+    ("step.slew2_v_us", 96.35),
+    ("tail.ota2_ua", None),
     ("comparator.offset_mv", True),
     ("corner", ""),
 ])
@@ -236,14 +239,75 @@ def test_missing_or_garbled_figure_fails(key, value):
         parameters.from_figures(figures)
 
 
+def test_slew_rate_is_held_to_what_the_tail_current_gives():
+    # Into Ci1 = 8 pF in series with Cs1 + Cp = 2.5 pF, beside 0.4 pF, each
+    # output of ota1 sees 2.305 pF; ota2 sees 0.625 pF. The typical tails of
+    # 4.82 and 0.957 uA give 2.09 and 1.53 V/us.
+    params = parameters.from_figures(typical_figures())
+    assert params.load1_total_pf == pytest.approx(0.4 + 8 * 2.5 / 10.5)
+    assert params.slew1_bound_v_us == pytest.approx(4.8188 / 2.30476, rel=1e-4)
+    assert params.slew2_bound_v_us == pytest.approx(0.95711 / 0.625, rel=1e-4)
+
+    # ota2's tail ten times short, with the slew rate that it then gives, is taken
+    figures = typical_figures() | {"tail.ota2_ua": 0.0957, "step.slew2_v_us": 0.0888}
+    assert parameters.from_figures(figures).slew2_v_us == 0.0888
+
+    for tail, slew in (("tail.ota1_ua", "step.slew_v_us"), ("tail.ota2_ua", "step.slew2_v_us")):
+        figures = typical_figures()
+        bound = figures[tail] / (params.load1_total_pf if tail == "tail.ota1_ua" else params.load2_total_pf)
+        figures[slew] = 1.99 * bound
+        parameters.from_figures(figures)
+        figures[slew] = 2.01 * bound
+        with pytest.raises(ValueError, match=slew.replace(".", r"\.")):
+            parameters.from_figures(figures)
+
+
 # ------------------------------------------------------------------------------
 # Typical figures and budget
 # ------------------------------------------------------------------------------
 
-def test_typical_figures_give_about_90_db():
-    # noise of 5.7, 7.9 and 10 uV over 6 uV of quantization: 15 uV, 89.4 dB
-    result = budget.sndr_three_tones(parameters.from_figures(typical_figures()))
-    assert 87.5 <= result.worst_db <= 91.5
+def test_typical_figures_give_about_90_db_on_any_seed_set():
+    # noise of 5.7, 7.9 and 10 uV over 6 uV of quantization: 15 uV, 89.4 dB.
+    # One seed's figure spreads by about 0.4 dB, so two disjoint sets of 34 or
+    # more differ by 0.1 dB rms, and 0.3 dB is three times that.
+    params = parameters.from_figures(typical_figures())
+    first = budget.sndr_three_tones(params)
+    second = budget.sndr_three_tones(params, seeds=range(1001, 1001 + len(budget.SEEDS)))
+    assert len(budget.SEEDS) >= 34
+    assert 87.5 <= first.worst_db <= 91.5
+    assert abs(first.worst_db - second.worst_db) <= 0.3
+    for hz in budget.TONES_HZ:
+        assert first.sndr_db[hz] == pytest.approx(spectrum.power_mean_db(first.seeds_db[hz]))
+        assert first.seeds_db[hz].size == len(budget.SEEDS)
+        assert 0.1 < first.spread_db[hz] < 1.0
+
+
+def printed(lines, name):
+    values = [float(line.split(" = ")[1]) for line in lines if line.split(" = ")[0] == name]
+    assert len(values) == 1, name
+    return values[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_printed_sndr_is_the_power_mean_of_the_seeds(order):
+    # 100 Hz has the higher arithmetic mean (88 dB) and the lower power mean
+    # (82.60 dB, from noise of 1e-8 and 1.585e-10), so it is the worst tone
+    seeds_db = {100.0: [80.0, 96.0][::order], 250.0: [85.0, 85.5][::order], 440.0: [90.0, 91.0][::order]}
+    result = budget.three_tones(seeds_db, budget.tone_bins())
+    lines = budget.sndr_lines(result)
+    expected = -10 * math.log10((1e-8 + 10 ** -9.6) / 2)
+    assert printed(lines, "sndr_db") == pytest.approx(expected, abs=0.005)
+    assert printed(lines, "worst_tone_hz") == 100.0
+    assert printed(lines, "sndr_spread_db") == pytest.approx(16 / math.sqrt(2), abs=0.005)
+    assert printed(lines, "sndr_seeds") == 2
+    assert printed(lines, "sndr_250hz_db") == pytest.approx(-10 * math.log10((10 ** -8.5 + 10 ** -8.55) / 2), abs=0.005)
+    assert printed(lines, "sndr_440hz_spread_db") == pytest.approx(math.sqrt(0.5), abs=0.005)
+
+
+def test_seed_set_must_be_distinct_and_not_empty():
+    for seeds in ([], [3, 3]):
+        with pytest.raises(ValueError):
+            budget.sndr_three_tones(Parameters.ideal(), points=32768, seeds=seeds)
 
 
 def test_budget_puts_each_term_in_its_own_line():
