@@ -396,3 +396,49 @@ at the cost of the old clock (344 s against 355 s for 77 cycles), and the
 whole-circuit decks leave bypass off as well. Records made before this fix
 with the pwl clock (the -3 dBFS sine record started at 12:03 UTC) keep the
 fault.
+
+2.17 Slope of the second integrator in the step bench
+-----------------------------------------------------
+
+The step bench read each slope between 30% and 70% of the change from the
+start to the end of phase 2, on the first crossing in either direction.
+Under the planted ota2 tail fault at ss_cold (``signoff sim
+signoff/modulator.toml model --corner ss_cold`` on a patched copy,
+2026-12-24, about 22:30 UTC), x2 jumps 0.23 V the wrong way through Ci2 and
+then falls at 0.089 V/us, ending the phase 0.06 V above its start. Both
+levels lay on the jump, and the bench read 96.35 V/us. The model took the
+slow ota2 as a linear settling error, which acts as a gain ahead of the
+1-bit comparator that the loop absorbs, and read 91.33 dB, so the fault was
+missed at that corner.
+
+Fix: ``benches/step_post.py`` reads each slope from the point farthest
+against the step to the value at the end of the phase, on the first
+crossings in the step's own direction, and prints no figure when there are
+none. The model refuses a slew rate above twice the OTA's tail current
+(``benches/ota_tail.sp``) over the capacitance on each output. The fault
+now reads 68.06, 62.40 and 79.38 dB at tt, ss_cold and ff_hot. The new
+reading also raised the unfaulted slew rates (at tt 1.66 to 2.00 V/us for
+ota1 and 0.76 to 1.26 V/us for ota2), because the old levels lay where the
+edge bends into its linear tail.
+
+2.18 White noise in the noise bins of the model's spectrum
+----------------------------------------------------------
+
+The noise sum left out the three bins that DC spreads over and the seven
+bins of the tone, which hold white noise as well. White noise of known
+power read 0.11 dB low without a tone and 0.36 dB low with one (2000
+records of 65536 points), and at tt the SNDR over 40 seeds read 0.16 dB
+high (89.92 against 89.76 dB). Fix: each of those gaps takes the mean of
+the nearest noise bins, twice as many as the gap is wide, and the same
+records read within 0.01 dB of the power that went in
+(``tests/test_spectrum.py`` holds the case).
+
+2.19 SNDR from one noise seed
+-----------------------------
+
+The model's SNDR at tt, 90.21 dB, came from one noise seed, and one seed's
+figure spreads by about 0.4 dB, so the stretch row was met by chance.
+``model.sndr_db`` is now the power mean of the noise and distortion over 40
+fixed seeds, run side by side as one array through the loop. It reads
+89.83 dB at tt with a spread of 0.39 dB a seed, and a disjoint set of 40
+seeds agrees within 0.02 dB. The stretch row is printed as missed.
