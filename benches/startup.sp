@@ -1,128 +1,115 @@
-* startup: bias start-up from a fast and a slow supply ramp
+* startup: bias start-up in the modulator held in reset, fast and slow supply ramps
 * ==============================================================================
 * startup.sp : bias start-up time after the supply reaches 1.71 V
 * ==============================================================================
+* The deck writes the records and benches/startup_post.py judges them. Each
+* of vbp, vbpc, vbnc, vbn and vcmi must lie within 1% of its .dc value at the
+* instantaneous supply, and so must the currents of the probes and the core.
 
 .param tramp  = 10u
-.csparam vfinal = {vdd}
+.param vcm_dc = 0.9
+.param level  = 0
 
 * With vstart at 1.5 V (--at vstart=1.5) the ramp begins with the bias already
-* running, so both times must read zero.
+* running, so every time must read near zero.
 .param vstart = 0
+.csparam vfinal = {vdd}
+
+.include $ROOT/spice/integrator1_network.sp
+.include $ROOT/spice/integrator1.sp
+.include $ROOT/spice/integrator2_network.sp
+.include $ROOT/spice/integrator2.sp
+.include $ROOT/spice/amploop_dsm.sp
+.include $ROOT/build/rtl/dsm_ctrl.spice
+
+* same solver settings as the whole-circuit benches (modulator_drive.inc)
+.option klu rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Supply ramp through 1 ohm
 * ------------------------------------------------------------------------------
-vsup   vsrc  0  pwl(0 {vstart} {tramp} {vdd})
-rsup   vsrc  vdd  1
+vsup      vsrc     0        pwl(0 {vstart} {tramp} {vdd})
+rsup      vsrc     vdd      1
 
 * ------------------------------------------------------------------------------
-* Device under test
+* References and input
 * ------------------------------------------------------------------------------
-xbias  vdd 0 vbp vbpc vbnc vbn vcmi  bias
+* Each follows the supply until it reaches its own value and stays there, as
+* a reference fed from the same supply would: none is ever above the supply,
+* and none moves while a started bias is judged.
+bcm       vcm_s    0        v = min(v(vsrc), vcm_dc)
+rcm       vcm_s    vcm      100
+brefp     vrefp_s  0        v = min(v(vsrc), vcm_dc + vref/2)
+rrefp     vrefp_s  vrefp    100
+brefn     vrefn_s  0        v = min(v(vsrc), vcm_dc - vref/2)
+rrefn     vrefn_s  vrefn    100
+binp      inp_s    0        v = min(v(vsrc), vcm_dc + level*vref/2)
+rinp      inp_s    inp      1k
+binn      inn_s    0        v = min(v(vsrc), vcm_dc - level*vref/2)
+rinn      inn_s    inn      1k
 
 * ------------------------------------------------------------------------------
-* Representative loads
+* Modulator in reset, clock stopped low
 * ------------------------------------------------------------------------------
-* 24 source units on vbp, 12 of them under the cascodes on vbpc. Two sinks on
-* vbn under two of the 12 cascodes on vbnc, the other ten load vbnc only.
+* With the clock low phase 2 is closed and the reset ties the summing nodes to
+* vcmi, so Cs1, Ci1, Cs2 and Ci2 of both integrators hang on vcmi, and cmc of
+* both CMFBs on vbn.
+vclk      clk_s    0        0
+rclk      clk_s    clk      50
+vrst      rst_s    0        0
+rrst      rst_s    rst_n    50
 
-.subckt source_cascoded vdd vbp vbpc out
-xsource  mid  vbp   vdd  vdd  sky130_fd_pr__pfet_01v8  W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xcasc    out  vbpc  mid  vdd  sky130_fd_pr__pfet_01v8  W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-.ends
+xdut      vdd 0 inp inn vrefp vrefn vcm clk rst_n dout valid  amploop_dsm
+cwdout    dout     0        20f
+cwvalid   valid    0        20f
 
-.subckt source_plain vdd vbp out
-xsource  out  vbp   vdd  vdd  sky130_fd_pr__pfet_01v8  W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-.ends
+* ------------------------------------------------------------------------------
+* Current probes
+* ------------------------------------------------------------------------------
+* vbpc, vbnc and vcmi set levels, so their voltage is the right reading. vbp
+* and vbn set currents, and at the gm/Id of about 23 of the bias units a 1%
+* band of their voltage still lets the current run 15% off. They are also read
+* as the current of one bias unit whose gates are copied from the modulator's
+* nets by unity-gain sources, so the probes load nothing.
+ecp_vbp   pvbp     0        xdut.vbp   0  1
+ecp_vbpc  pvbpc    0        xdut.vbpc  0  1
+ecp_vbnc  pvbnc    0        xdut.vbnc  0  1
+ecp_vbn   pvbn     0        xdut.vbn   0  1
 
-.subckt sink_cascoded vss vbn vbnc out
-xsink    mid  vbn   vss  vss  sky130_fd_pr__nfet_01v8  W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xcasc    out  vbnc  mid  vss  sky130_fd_pr__nfet_01v8  W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-.ends
+vmeas_p   load_p   0        0
+vmeas_n   vdd      load_n   0
 
-.subckt cascode_gate vss vbnc
-xcasc    vss  vbnc  vss  vss  sky130_fd_pr__nfet_01v8  W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-.ends
+* source unit (W/L 2/2) and its cascode (2/1), as in ota2 and the bias
+xsrc      src_mid  pvbp     vdd    vdd  sky130_fd_pr__pfet_01v8  W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xsrc_c    load_p   pvbpc    src_mid vdd sky130_fd_pr__pfet_01v8  W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
-vmeas_a  load_a  0      0
-vmeas_b  load_b  0      0
-vmeas_n  vdd     load_n 0
-
-xpa1  vdd vbp vbpc load_a  source_cascoded
-xpa2  vdd vbp vbpc load_a  source_cascoded
-xpa3  vdd vbp vbpc load_a  source_cascoded
-xpa4  vdd vbp vbpc load_a  source_cascoded
-xpa5  vdd vbp vbpc load_a  source_cascoded
-xpa6  vdd vbp vbpc load_a  source_cascoded
-xpa7  vdd vbp vbpc load_a  source_cascoded
-xpa8  vdd vbp vbpc load_a  source_cascoded
-xpa9  vdd vbp vbpc load_a  source_cascoded
-xpa10 vdd vbp vbpc load_a  source_cascoded
-xpa11 vdd vbp vbpc load_a  source_cascoded
-xpa12 vdd vbp vbpc load_a  source_cascoded
-
-xpb1  vdd vbp load_b  source_plain
-xpb2  vdd vbp load_b  source_plain
-xpb3  vdd vbp load_b  source_plain
-xpb4  vdd vbp load_b  source_plain
-xpb5  vdd vbp load_b  source_plain
-xpb6  vdd vbp load_b  source_plain
-xpb7  vdd vbp load_b  source_plain
-xpb8  vdd vbp load_b  source_plain
-xpb9  vdd vbp load_b  source_plain
-xpb10 vdd vbp load_b  source_plain
-xpb11 vdd vbp load_b  source_plain
-xpb12 vdd vbp load_b  source_plain
-
-xn1   0 vbn vbnc load_n  sink_cascoded
-xn2   0 vbn vbnc load_n  sink_cascoded
-xc3   0 vbnc  cascode_gate
-xc4   0 vbnc  cascode_gate
-xc5   0 vbnc  cascode_gate
-xc6   0 vbnc  cascode_gate
-xc7   0 vbnc  cascode_gate
-xc8   0 vbnc  cascode_gate
-xc9   0 vbnc  cascode_gate
-xc10  0 vbnc  cascode_gate
-xc11  0 vbnc  cascode_gate
-xc12  0 vbnc  cascode_gate
-
-* cmfb reference on vbn, both sides' top plates on vcmi
-cvbn   vbn   0  0.5p
-cvcmi  vcmi  0  4p
+* sink unit (1.5/2.5) under a cascode (1/1); the OTA sinks take vbn through cmc
+xsnk      snk_mid  pvbn     0      0    sky130_fd_pr__nfet_01v8  W=1.5 L=2.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193
+xsnk_c    load_n   pvbnc    snk_mid 0   sky130_fd_pr__nfet_01v8  W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 .control
 * the core current is read as the drop across its resistor
-save vsrc vmeas_a#branch vmeas_b#branch vmeas_n#branch xbias.nres
+save vsrc xdut.vbp xdut.vbpc xdut.vbnc xdut.vbn xdut.vcmi vmeas_p#branch vmeas_n#branch xdut.xbias.nres
 
 * ------------------------------------------------------------------------------
-* Reference currents of the started bias against supply
+* Started circuit against supply
 * ------------------------------------------------------------------------------
 * The sweep runs down from above the final supply, so every point continues
-* from the started solution of the one before. A ramp that ends below 1.71 V
-* is judged from its end.
-let vcross = vfinal - 1e-4
-if vcross > 1.71
-  let vcross = 1.71
-end
-let vstep = 1e-3
-let vlow  = vcross - 0.02
+* from the started solution of the one before. It reaches 20 mV below 1.71 V,
+* or below the ramp's end where that is lower.
 let vhigh = vfinal + 0.02
-dc vsup $&vhigh $&vlow -$&vstep
-
-setplot const
-let ref_v    = dc1.vsrc
-let ref_a    = dc1.vmeas_a#branch
-let ref_b    = dc1.vmeas_b#branch
-let ref_n    = dc1.vmeas_n#branch
-let ref_core = dc1.xbias.nres
-let nref     = length(ref_v)
-let vtop     = ref_v[0]
+let vlow  = vfinal - 0.02
+if vlow > 1.69
+  let vlow = 1.69
+end
+dc vsup $&vhigh $&vlow -1m
+wrdata reference.txt vsrc xdut.vbp xdut.vbpc xdut.vbnc xdut.vbn xdut.vcmi vmeas_p#branch vmeas_n#branch xdut.xbias.nres
 
 * ------------------------------------------------------------------------------
 * Fast and slow ramps
 * ------------------------------------------------------------------------------
+* Each run goes on for 150 us after the ramp, so a slow output shows its own
+* time up to there.
 foreach tramp_value 10u 1m
   alterparam tramp = $tramp_value
   reset
@@ -130,76 +117,14 @@ foreach tramp_value 10u 1m
   if tgrid < 10n
     let tgrid = 10n
   end
-  let tend = $tramp_value + 40u
+  let tend = $tramp_value + 150u
   let tmax = tgrid * 10
   tran $&tgrid $&tend 0 $&tmax
-  linearize vsrc vmeas_a#branch vmeas_b#branch vmeas_n#branch xbias.nres
-
-  * each current against the sweep at the instantaneous supply, 1% band
-  let npt = length(time)
-  let cur_a    = vmeas_a#branch
-  let cur_b    = vmeas_b#branch
-  let cur_n    = vmeas_n#branch
-  let cur_core = xbias.nres
-  let tcross = -1
-  let tbad   = -1
-  let k = 0
-  while k < npt
-    let vnow = vsrc[k]
-    if tcross < 0
-      if vnow >= vcross
-        let tcross = time[k]
-      end
-    end
-    if tcross >= 0
-      let pos = (vtop - vnow) / vstep
-      if pos < 0
-        let pos = 0
-      end
-      if pos > nref - 2
-        let pos = nref - 2
-      end
-      let j = floor(pos)
-      let f = pos - j
-      let ia = ref_a[j] + f * (ref_a[j+1] - ref_a[j])
-      let ib = ref_b[j] + f * (ref_b[j+1] - ref_b[j])
-      let in = ref_n[j] + f * (ref_n[j+1] - ref_n[j])
-      let ic = ref_core[j] + f * (ref_core[j+1] - ref_core[j])
-      let worst = abs(cur_a[k] / ia - 1)
-      let worst = max(worst, abs(cur_b[k] / ib - 1))
-      let worst = max(worst, abs(cur_n[k] / in - 1))
-      let worst = max(worst, abs(cur_core[k] / ic - 1))
-      if worst > 0.01
-        let tbad = time[k]
-      end
-    end
-    let k = k + 1
-  end
-
-  * never crossing or never settling reads as the whole run
-  if tcross < 0
-    let tcross = 0
-    let tbad = tend
-  end
-  if tbad < tcross
-    let tbad = tcross
-  end
-  let settle = (tbad - tcross) * 1e6
   if $tramp_value < 100u
-    set settle_fast = $&settle
-    wrdata ramp_fast.txt vsrc cur_a cur_b cur_n cur_core
+    wrdata ramp_fast.txt vsrc xdut.vbp xdut.vbpc xdut.vbnc xdut.vbn xdut.vcmi vmeas_p#branch vmeas_n#branch xdut.xbias.nres
   else
-    set settle_slow = $&settle
-    wrdata ramp_slow.txt vsrc cur_a cur_b cur_n cur_core
+    wrdata ramp_slow.txt vsrc xdut.vbp xdut.vbpc xdut.vbnc xdut.vbn xdut.vcmi vmeas_p#branch vmeas_n#branch xdut.xbias.nres
   end
 end
-
-setplot const
-let time_fast_us = $settle_fast
-let time_slow_us = $settle_slow
-let time_us = max(time_fast_us, time_slow_us)
-echo "time_fast_us = $&time_fast_us"
-echo "time_slow_us = $&time_slow_us"
-echo "time_us = $&time_us"
 .endc
 .end

@@ -5,9 +5,12 @@
 
 import argparse
 import pathlib
+import sys
 
 import figure
-from model import waveform
+
+sys.path.insert(0, str(figure.ROOT / "benches"))
+import startup_post  # noqa: E402
 
 parser = argparse.ArgumentParser()
 parser.add_argument("run", type=pathlib.Path, help="folder of a startup bench run")
@@ -15,16 +18,24 @@ parser.add_argument("png")
 parser.add_argument("--command", required=True, help="command that made the run")
 args = parser.parse_args()
 
-plot, axes = figure.new(2, 2.6)
-for axis, name, title in zip(axes, ("ramp_fast.txt", "ramp_slow.txt"), ("10 us ramp", "1 ms ramp")):
-    time, (supply, *currents) = waveform.read_wrdata(args.run / name, 5)
-    for current, label in zip(currents, ("branch a", "branch b", "branch n", "core")):
-        axis.plot(time * 1e6, abs(current) * 1e6, label=label)
-    right = axis.twinx()
-    right.plot(time * 1e6, supply, color="grey", linestyle="--")
-    right.set_ylabel("supply (V)")
-    axis.set_ylabel("current (uA)")
-    axis.set_title(title, fontsize=9)
-axes[0].legend(fontsize=7)
-axes[1].set_xlabel("time (us)")
+# both ramps on one time axis from the supply's 1.71 V crossing
+reference = startup_post.read_record(args.run / "reference.txt")
+plot, axes = figure.new(2, 2.8)
+for axis, (ramp, name, title) in zip(axes, startup_post.RAMPS):
+    record = startup_post.read_record(args.run / name)
+    times = startup_post.judge(record, reference)
+    time, (supply, *values) = record
+    start = startup_post.crossing_index(supply)
+    if start is None:
+        raise SystemExit(f"{args.run / name}: the supply never reaches the crossing")
+    after = (time - time[start]) * 1e6
+    for net, volts in zip(startup_post.VOLTAGES, values):
+        axis.plot(after, volts, label=f"{net}, {times[net] * 1e6:.1f} us")
+    axis.plot(after, supply, color="grey", linestyle="--", label="supply")
+    axis.axvline(20, color="black", linewidth=0.8)
+    axis.set_xlim(-15, after[-1])
+    axis.set_ylabel("voltage (V)")
+    axis.set_title(f"{title}: each net with its time to 1% of its .dc value", fontsize=9)
+    axis.legend(fontsize=7, loc="center right")
+axes[1].set_xlabel("time after the supply reaches 1.71 V (us)")
 figure.save(plot, args.png, "startup.py", args.command)
