@@ -44,9 +44,8 @@ def read_record(path, columns=1 + len(OUTPUTS)):
 # ------------------------------------------------------------------------------
 
 def crossing_index(supply):
-    """First sample at 1.71 V, or just below the end of a ramp that stops short of it; None if there is none."""
-    above = np.flatnonzero(supply >= min(CROSSING_V, supply[-1] - 1e-4))
-    return above[0] if above.size else None
+    """First sample at 1.71 V, or just below the end of a ramp that stops short of it."""
+    return np.flatnonzero(supply >= min(CROSSING_V, supply[-1] - 1e-4))[0]
 
 
 def reference_at(supply, reference_supply, reference_value):
@@ -58,13 +57,9 @@ def reference_at(supply, reference_supply, reference_value):
 def settling_time(time, supply, value, reference_supply, reference_value, band=BAND):
     """Seconds from the supply's crossing to the last sample outside the band about the .dc value.
 
-    A ramp that never crosses, and an output still outside the band at the
-    end of the run, read as the whole run.
+    An output still outside the band at the end of the run reads as the whole run.
     """
     start = crossing_index(supply)
-    whole = time[-1] - time[0]
-    if start is None:
-        return whole
     target = reference_at(supply[start:], reference_supply, reference_value)
     if np.any(target == 0):
         raise ValueError("a .dc value of zero can't be judged by a relative band")
@@ -72,7 +67,7 @@ def settling_time(time, supply, value, reference_supply, reference_value, band=B
     if outside.size == 0:
         return 0.0
     if outside[-1] == supply.size - start - 1:
-        return whole
+        return time[-1] - time[0]
     return time[start + outside[-1]] - time[start]
 
 

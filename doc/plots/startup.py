@@ -26,8 +26,6 @@ for axis, (ramp, name, title) in zip(axes, startup_post.RAMPS):
     times = startup_post.judge(record, reference)
     time, (supply, *values) = record
     start = startup_post.crossing_index(supply)
-    if start is None:
-        raise SystemExit(f"{args.run / name}: the supply never reaches the crossing")
     after = (time - time[start]) * 1e6
     for net, volts in zip(startup_post.VOLTAGES, values):
         axis.plot(after, volts, label=f"{net}, {times[net] * 1e6:.1f} us")
