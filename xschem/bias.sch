@@ -82,18 +82,18 @@ C {devices/lab_pin.sym} 520 -10 0 1 {name=l45 lab=ngate}
 C {devices/lab_pin.sym} 520 -40 0 1 {name=l46 lab=vss}
 T {W/L 1/1: pulls vbp down and ngate up while start is high} 610 -30 0 0 0.25 0.25 {}
 T {vbn} 1260 -440 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -360 0 0 {name=MP3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -360 0 0 {name=MP3 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l47 lab=vbn}
 C {devices/lab_pin.sym} 1280 -360 0 0 {name=l48 lab=vbp}
 C {devices/lab_pin.sym} 1320 -390 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1320 -360 0 1 {name=l50 lab=vdd}
-T {W/L 2/2: one vbp unit, 0.5 uA} 1410 -350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MN3 L=2.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 4 x 2/2: four vbp units, 2 uA, so that vbn charges the OTA sinks on cmc in reset within a few us} 1410 -350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MN3 L=2.5 W=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l51 lab=vbn}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l52 lab=vbn}
 C {devices/lab_pin.sym} 1320 -170 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1320 -200 0 1 {name=l54 lab=vss}
-T {W/L 1.5/2.5: diode, the OTA sink unit} 1410 -190 0 0 0.25 0.25 {}
+T {W/L 4 x 1.5/2.5: diode, four OTA sink units in fingers of the unit's width} 1410 -190 0 0 0.25 0.25 {}
 T {vbnc} 2060 -440 0 0 0.35 0.35 {}
 T {Both triode drops rise with absolute temperature, as the saturation voltage of the OTA devices does} 2060 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -360 0 0 {name=MP4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -140,13 +140,13 @@ C {devices/lab_pin.sym} 2920 -40 0 1 {name=l82 lab=vss}
 T {W/L 0.75/2.5: 0.25 uA from vbn} 3010 -30 0 0 0.25 0.25 {}
 T {vcmi} 3660 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 -360 0 0 {name=MP7 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3720 -330 0 1 {name=l83 lab=vcmi}
+C {devices/lab_pin.sym} 3720 -330 0 1 {name=l83 lab=nref}
 C {devices/lab_pin.sym} 3680 -360 0 0 {name=l84 lab=vbp}
 C {devices/lab_pin.sym} 3720 -390 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 3720 -360 0 1 {name=l86 lab=vdd}
-T {W/L 2/4: 0.25 uA} 3810 -350 0 0 0.25 0.25 {}
+T {W/L 2/4: 0.25 uA into the vcmi reference} 3810 -350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3700 -200 0 0 {name=R2a W=0.35 L=190 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3700 -230 0 1 {name=l87 lab=vcmi}
+C {devices/lab_pin.sym} 3700 -230 0 1 {name=l87 lab=nv0}
 C {devices/lab_pin.sym} 3700 -170 0 1 {name=l88 lab=nv1}
 C {devices/lab_pin.sym} 3680 -200 0 0 {name=l89 lab=vss}
 T {4 x 190 um of 0.35 um poly: 0.19 V drop, rises with temperature} 3790 -190 0 0 0.25 0.25 {}
@@ -172,3 +172,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -360 0 0 {name=C1 model=cap_mim_m3_1 W=50
 C {devices/lab_pin.sym} 4200 -390 0 1 {name=l103 lab=vcmi}
 C {devices/lab_pin.sym} 4200 -330 0 1 {name=l104 lab=vss}
 T {50 x 50 um MIM, 5 pF: holds vcmi while the top plates switch} 4290 -350 0 0 0.25 0.25 {}
+T {vcmi buffer} 4660 -440 0 0 0.35 0.35 {}
+T {MF2 copies nv0 onto vcmi at the current density of MF1, so vcmi keeps its level and temperature law while its source resistance falls from 0.9 Mohm to 1/gm at 1 uA} 4660 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4700 -360 0 0 {name=MF1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4720 -390 0 1 {name=l105 lab=nref}
+C {devices/lab_pin.sym} 4680 -360 0 0 {name=l106 lab=nref}
+C {devices/lab_pin.sym} 4720 -330 0 1 {name=l107 lab=nv0}
+C {devices/lab_pin.sym} 4720 -360 0 1 {name=l108 lab=vss}
+T {W/L 1/2 lvt: diode, lifts the reference by one Vgs at 0.25 uA; lvt for MP7's headroom at ss_cold} 4810 -350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4700 -200 0 0 {name=MF2 L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4720 -230 0 1 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 4680 -200 0 0 {name=l110 lab=nref}
+C {devices/lab_pin.sym} 4720 -170 0 1 {name=l111 lab=vcmi}
+C {devices/lab_pin.sym} 4720 -200 0 1 {name=l112 lab=vss}
+T {W/L 4 x 1/2 lvt: follower, four MF1 at 1 uA; same source voltage as MF1, so the two Vgs cancel} 4810 -190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 -40 0 0 {name=MN8 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4720 -70 0 1 {name=l113 lab=vcmi}
+C {devices/lab_pin.sym} 4680 -40 0 0 {name=l114 lab=ngate}
+C {devices/lab_pin.sym} 4720 -10 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 4720 -40 0 1 {name=l116 lab=vss}
+T {W/L 2 x 8/2: two copies of MN1, 1 uA that the follower runs at} 4810 -30 0 0 0.25 0.25 {}
