@@ -7,6 +7,8 @@
 * instantaneous supply, and so must the currents of the probes and the core.
 
 .param tramp  = 10u
+.param tslow  = 1m
+.csparam tslow = {tslow}
 .param vcm_dc = 0.9
 .param level  = 0
 
@@ -109,8 +111,8 @@ wrdata reference.txt vsrc xdut.vbp xdut.vbpc xdut.vbnc xdut.vbn xdut.vcmi vmeas_
 * Fast and slow ramps
 * ------------------------------------------------------------------------------
 * Each run goes on for 150 us after the ramp, so a slow output shows its own
-* time up to there.
-foreach tramp_value 10u 1m
+* time up to there. The slow ramp is 1 ms, or tslow (--at tslow=10m).
+foreach tramp_value 10u $&tslow
   alterparam tramp = $tramp_value
   reset
   let tgrid = $tramp_value / 2e4
@@ -119,6 +121,9 @@ foreach tramp_value 10u 1m
   end
   let tend = $tramp_value + 150u
   let tmax = tgrid * 10
+  if tmax > 500n
+    let tmax = 500n
+  end
   tran $&tgrid $&tend 0 $&tmax
   if $tramp_value < 100u
     wrdata ramp_fast.txt vsrc xdut.vbp xdut.vbpc xdut.vbnc xdut.vbn xdut.vcmi vmeas_p#branch vmeas_n#branch xdut.xbias.nres

@@ -13,7 +13,7 @@ import numpy as np
 # the source and sink probes and the core (as the drop across its resistor)
 OUTPUTS = ("vbp", "vbpc", "vbnc", "vbn", "vcmi", "source", "sink", "core")
 VOLTAGES = OUTPUTS[:5]
-RAMPS = (("fast", "ramp_fast.txt", "10 us ramp"), ("slow", "ramp_slow.txt", "1 ms ramp"))
+RAMPS = (("fast", "ramp_fast.txt"), ("slow", "ramp_slow.txt"))
 BAND = 0.01
 CROSSING_V = 1.71
 
@@ -71,6 +71,12 @@ def settling_time(time, supply, value, reference_supply, reference_value, band=B
     return time[start + outside[-1]] - time[start]
 
 
+def ramp_time(record):
+    """Time at which the supply reaches its final value."""
+    time, (supply, *_) = record
+    return time[np.flatnonzero(supply >= supply[-1] - 1e-6)[0]]
+
+
 def judge(record, reference):
     """Settling time of each output of one ramp, in seconds."""
     time, (supply, *values) = record
@@ -86,10 +92,10 @@ def judge(record, reference):
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     reference = read_record(work / "reference.txt")
-    records = {ramp: read_record(work / name) for ramp, name, _ in RAMPS}
+    records = {ramp: read_record(work / name) for ramp, name in RAMPS}
     times = {ramp: judge(record, reference) for ramp, record in records.items()}
 
-    for ramp, _, _ in RAMPS:
+    for ramp, _ in RAMPS:
         for name in OUTPUTS:
             print(f"{name}_{ramp}_us = {times[ramp][name] * 1e6:.3f}")
 
@@ -99,16 +105,15 @@ def main():
     for name, target in zip(VOLTAGES, reference_values):
         print(f"{name}_dc_v = {reference_at(final, reference_supply, target):.4f}")
 
-    worst = {ramp: max(times[ramp].values()) for ramp, _, _ in RAMPS}
+    worst = {ramp: max(times[ramp].values()) for ramp, _ in RAMPS}
     print(f"time_fast_us = {worst['fast'] * 1e6:.3f}")
     print(f"time_slow_us = {worst['slow'] * 1e6:.3f}")
-    ramp, name = max(((ramp, name) for ramp, _, _ in RAMPS for name in OUTPUTS), key=lambda key: times[key[0]][key[1]])
-    label = dict((ramp_key, words) for ramp_key, _, words in RAMPS)[ramp]
+    ramp, name = max(((ramp, name) for ramp, _ in RAMPS for name in OUTPUTS), key=lambda key: times[key[0]][key[1]])
     print(f"time_us = {times[ramp][name] * 1e6:.3f}")
     # a figure must be a number, so the slowest output is printed as its
     # place in OUTPUTS (1 to 8), and named on a line of its own
     print(f"slowest_output = {OUTPUTS.index(name) + 1}")
-    print(f"slowest output: {name}, {label}")
+    print(f"slowest output: {name}, {ramp} ramp of {ramp_time(records[ramp]) * 1e6:.4g} us")
 
 
 if __name__ == "__main__":

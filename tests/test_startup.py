@@ -102,7 +102,7 @@ def test_band_follows_the_instantaneous_supply():
 def bench_folder(folder, vcmi_tau_s):
     ref_supply, ref_values = reference()
     write(folder / "reference.txt", ref_supply, ref_values)
-    for _, name, _ in startup_post.RAMPS:
+    for _, name in startup_post.RAMPS:
         ramp_s = 10e-6 if "fast" in name else 1e-3
         time, supply = ramp(ramp_s, 150e-6)
         values = [settled_after(time, 0.9 * ramp_s, vcmi_tau_s if key == "vcmi" else 0.5e-6, FINAL[key])
@@ -123,7 +123,7 @@ def test_post_prints_vcmi_as_slowest(tmp_path):
     assert float(figures["time_us"]) > 20
     assert float(figures["time_us"]) == max(float(figures["vcmi_fast_us"]), float(figures["vcmi_slow_us"]))
     assert figures["slowest_output"] == str(startup_post.OUTPUTS.index("vcmi") + 1)
-    assert "slowest output: vcmi" in output
+    assert "slowest output: vcmi, slow ramp of 1000 us" in output
     assert max(float(figures[f"{name}_fast_us"]) for name in startup_post.OUTPUTS if name != "vcmi") < 20
     assert len(figures) <= 30
 

@@ -21,7 +21,7 @@ args = parser.parse_args()
 # both ramps on one time axis from the supply's 1.71 V crossing
 reference = startup_post.read_record(args.run / "reference.txt")
 plot, axes = figure.new(2, 2.8)
-for axis, (ramp, name, title) in zip(axes, startup_post.RAMPS):
+for axis, (ramp, name) in zip(axes, startup_post.RAMPS):
     record = startup_post.read_record(args.run / name)
     times = startup_post.judge(record, reference)
     time, (supply, *values) = record
@@ -33,7 +33,8 @@ for axis, (ramp, name, title) in zip(axes, startup_post.RAMPS):
     axis.axvline(20, color="black", linewidth=0.8)
     axis.set_xlim(-15, after[-1])
     axis.set_ylabel("voltage (V)")
-    axis.set_title(f"{title}: each net with its time to 1% of its .dc value", fontsize=9)
+    title = f"{startup_post.ramp_time(record) * 1e6:.4g} us ramp: each net with its time to 1% of its .dc value"
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=7, loc="center right")
 axes[1].set_xlabel("time after the supply reaches 1.71 V (us)")
 figure.save(plot, args.png, "startup.py", args.command)
