@@ -111,9 +111,14 @@ def main():
     ramp, name = max(((ramp, name) for ramp, _ in RAMPS for name in OUTPUTS), key=lambda key: times[key[0]][key[1]])
     print(f"time_us = {times[ramp][name] * 1e6:.3f}")
     # a figure must be a number, so the slowest output is printed as its
-    # place in OUTPUTS (1 to 8), and named on a line of its own
-    print(f"slowest_output = {OUTPUTS.index(name) + 1}")
-    print(f"slowest output: {name}, {ramp} ramp of {ramp_time(records[ramp]) * 1e6:.4g} us")
+    # place in OUTPUTS (1 to 8, or 0 where every output reads zero), and
+    # named on a line of its own
+    if times[ramp][name] > 0:
+        print(f"slowest_output = {OUTPUTS.index(name) + 1}")
+        print(f"slowest output: {name}, {ramp} ramp of {ramp_time(records[ramp]) * 1e6:.4g} us")
+    else:
+        print("slowest_output = 0")
+        print("slowest output: none, every output within the band from the crossing on")
 
 
 if __name__ == "__main__":

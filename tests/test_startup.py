@@ -128,6 +128,17 @@ def test_post_prints_vcmi_as_slowest(tmp_path):
     assert len(figures) <= 30
 
 
+def test_post_started_bias_names_no_output(tmp_path):
+    bench_folder(tmp_path, 1e-6)
+    for _, name in startup_post.RAMPS:
+        time, (supply, *_) = startup_post.read_record(tmp_path / name)
+        write(tmp_path / name, time, [supply] + [np.full(time.size, FINAL[key]) for key in startup_post.OUTPUTS])
+    code, figures, output = run_post(tmp_path)
+    assert code == 0, output
+    assert float(figures["time_us"]) == 0
+    assert figures["slowest_output"] == "0"
+
+
 def test_post_fails_on_a_missing_record(tmp_path):
     bench_folder(tmp_path, 1e-6)
     (tmp_path / "ramp_slow.txt").unlink()
