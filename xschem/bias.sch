@@ -179,16 +179,16 @@ C {devices/lab_pin.sym} 4720 -390 0 1 {name=l105 lab=nref}
 C {devices/lab_pin.sym} 4680 -360 0 0 {name=l106 lab=nref}
 C {devices/lab_pin.sym} 4720 -330 0 1 {name=l107 lab=nv0}
 C {devices/lab_pin.sym} 4720 -360 0 1 {name=l108 lab=vss}
-T {W/L 1/2 lvt: diode, lifts the reference by one Vgs at 0.25 uA; lvt for MP7's headroom at ss_cold} 4810 -350 0 0 0.25 0.25 {}
+T {W/L 1/2 lvt: diode that lifts the reference by one Vgs at 0.25 uA, lvt to leave MP7 headroom at ss_cold} 4810 -350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4700 -200 0 0 {name=MF2 L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4720 -230 0 1 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 4680 -200 0 0 {name=l110 lab=nref}
 C {devices/lab_pin.sym} 4720 -170 0 1 {name=l111 lab=vcmi}
 C {devices/lab_pin.sym} 4720 -200 0 1 {name=l112 lab=vss}
-T {W/L 4 x 1/2 lvt: follower, four MF1 at 1 uA; same source voltage as MF1, so the two Vgs cancel} 4810 -190 0 0 0.25 0.25 {}
+T {W/L 4 x 1/2 lvt: follower, four MF1 at 1 uA with the source voltage of MF1, so the two Vgs cancel} 4810 -190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4700 -40 0 0 {name=MN8 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4720 -70 0 1 {name=l113 lab=vcmi}
 C {devices/lab_pin.sym} 4680 -40 0 0 {name=l114 lab=ngate}
 C {devices/lab_pin.sym} 4720 -10 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 4720 -40 0 1 {name=l116 lab=vss}
-T {W/L 2 x 8/2: two copies of MN1, 1 uA that the follower runs at} 4810 -30 0 0 0.25 0.25 {}
+T {W/L 2 x 8/2: two copies of MN1, the follower's 1 uA} 4810 -30 0 0 0.25 0.25 {}
