@@ -64,5 +64,10 @@ echo "cs1_pf = $&cs1_pf"
 noise v(x1p, x1n) vcs_src dec 20 0.5 100meg
 setplot noise1
 wrdata output_noise.txt onoise_spectrum
+
+* vcmi's own noise, which reaches x1 in common mode
+noise v(vcmi) vcs_src dec 20 0.5 100meg
+setplot noise3
+wrdata vcmi_noise.txt onoise_spectrum
 .endc
 .end

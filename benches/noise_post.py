@@ -31,3 +31,8 @@ for name, power in parts.items():
     print(f"{name}_uvrms = {np.sqrt(power) * 1e6:.3f}")
 print(f"white_nv = {white_density * 1e9:.2f}")
 print(f"tau_ns = {tau * 1e9:.1f}")
+
+# vcmi is sampled on both sides of Cs1 alike, so it reaches the differential
+# input only through their mismatch; it is printed and not added
+freq, (vcmi_density,) = waveform.read_wrdata(work / "vcmi_noise.txt", 1)
+print(f"vcmi_band_uvrms = {np.sqrt(noise.band_power(freq, vcmi_density)) * 1e6:.3f}")
