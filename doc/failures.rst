@@ -103,6 +103,34 @@ swing is now 74.5, 74.0 and 71.5 dB at tt, ss_cold and ff_hot, and 68.3 and
 noise, and the in-band noise estimate went from 12.3 to 13.4 uV at tt and
 from 14.6 to 15.9 uV at ff_hot.
 
+1.11 Bias start-up with the modulator's loads
+---------------------------------------------
+
+The startup bench loaded the bias with 24 source units and judged only its
+currents, and read 0.71, 2.60 and 1.04 us at tt, ss_cold and ff_hot. Held
+in reset with its clock stopped, the modulator ties the summing nodes of
+both integrators to vcmi, which then carries Cs1, Ci1, Cs2 and Ci2 (about
+30 pF), and ties cmc of both CMFBs to vbn, which then carries the gates of
+the OTA sinks (about 11 pF). With the modulator in the bench and every bias
+net judged against its .dc value at the instantaneous supply, the 10 us
+ramp read 86.5, 76.5 and 72.0 us at tt, ss_cold and ff_hot against the
+20 us of the specification (``signoff sim signoff/modulator.toml startup
+--corner C``, 2026-12-24, 22:28 UTC). vcmi was the slowest output at
+every corner, because 0.25 uA from MP7 into 760 kohm of poly and its loads
+gave it a time constant near 28 us. At ss_cold the other nets also took 12
+to 17 us, because vbn charged the sink gates from one 0.35 uA unit and the
+start-up device held the core until vbn was up.
+
+Fix: vcmi is driven by an lvt source follower at 1 uA, whose gate is the
+old reference lifted by a matched lvt diode at 0.25 uA, and vbn by four
+units drawn in fingers of the unit width. A first attempt with the four
+units drawn as single wide devices moved vbn from 0.628 to 0.591 V at tt
+and was dropped. The bench now reads 7.08, 9.75 and 4.22 us at tt, ss_cold
+and ff_hot, and at most 9.57 us at the crossings. vcmi moved by less than
+2.5 mV and the other nets kept their levels to four digits. The total power
+at tt rose from 26.4 to 31.0 uW, and vcmi's own in-band noise fell from
+119.5 to 112.5 uV at tt.
+
 2. Benches and tools
 ====================
 
