@@ -188,23 +188,53 @@ The findings of the reviews are given in the following table. Those marked
        and hold capacitors) settled within 1% 57 us after 1.71 V at
        ss_cold, against the 20 us row.
      - high
-     - STARTUP_FIX
-     - STARTUP_COVER
+     - The startup bench holds the whole modulator in reset with its clock
+       stopped, and judges vbp, vbpc, vbnc, vbn and vcmi within 1% of
+       their .dc values at the instantaneous supply, beside the currents
+       of a source probe, a sink probe and the core. With the earlier bias
+       it read 86.5, 76.5 and 72.0 us at tt, ss_cold and ff_hot (design
+       failures, section 1.11). vcmi is now driven by an lvt follower at
+       1 uA and vbn by four units, 31.0 uW in all at tt.
+     - Bench ``startup`` at every corner on both ramps (7.08, 9.75 and
+       4.22 us), at the five crossings (at most 9.57 us) and at ff_hot with
+       a 10 ms ramp (datasheet, section 6.3). ``tests/test_startup.py``: a
+       vcmi that never settles reads the whole run, beyond 20 us. The
+       planted start-up fault reads 160 to 1150 us. No held-out ramp was
+       run.
    * - R15
      - The stretch SNDR of 90.2 dB at tt was one noise seed. Twenty seeds
        give a mean of 89.77 dB with a spread of 0.41 dB, and the noise
        bins undercounted white noise by about 0.15 dB.
      - high
-     - SEEDS_FIX
-     - SEEDS_COVER
+     - ``model.sndr_db`` is the SNDR of the power mean of the noise and
+       distortion over 40 fixed seeds for each of three tones, all run as
+       one array through the loop, and the worst tone is printed with the
+       spread over the seeds. The noise sum fills the DC and tone bins
+       with the mean of their neighbours (design failures, sections 2.18
+       and 2.19). The stretch row reads 89.83 dB at tt and is printed as
+       missed.
+     - ``tests/test_spectrum.py``: white noise of known power reads within
+       0.07 dB with and without a tone. ``tests/test_model.py``: the
+       printed figure is the power mean of unequal per-seed figures in
+       both orders. Bench ``model`` at every corner.
    * - R16
      - step.sp read the second integrator's slope with cross=1 and no sign
        check, and gave 96 V/us at ss_cold under the planted ota2 tail
        fault, a rate that the faulted ota2 can't give. The model accepted
        slew rates up to 1000 V/us.
      - medium
-     - SLEW_FIX
-     - SLEW_COVER
+     - ``benches/step_post.py`` reads each slope from the point farthest
+       against the step to the phase end, on crossings in the step's own
+       direction, and prints no figure when none is found. The model
+       refuses a slew rate above twice the tail current
+       (``benches/ota_tail.sp``) over the load on each output, prints that
+       bound, and accepts 0.001 to 10 V/us (design failures, section
+       2.17).
+     - ``tests/test_step_post.py``: a step of each sign, a ringing edge,
+       the slow faulted edge and the cases that must fail. The planted ota2
+       tail fault reads 68.06, 62.40 and 79.38 dB at tt, ss_cold and
+       ff_hot (``signoff sim`` of the model bench on a patched copy), and
+       signoff's fault run catches it.
    * - R17
      - The model typed in the phase width (1.93 us), the loads beyond the
        integrating capacitors (0.4 and 0.25 pF), the parasitic 0.1 pF, the
@@ -279,7 +309,8 @@ The findings of the reviews are given in the following table. Those marked
      - low
      - At least 34 seeds, run as one vector through the loop, so that
        0.3 dB is 3 standard deviations.
-     - R25_COVER
+     - ``tests/test_model.py``: the default set and a disjoint set of 40
+       seeds agree within 0.3 dB.
    * - R26
      - The first integrator's noise aims took the tt sampled white noise
        (8.4 uV) for ff_hot, which has 10.8 uV. A figure of merit of 165 dB
