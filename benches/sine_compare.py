@@ -18,6 +18,10 @@ POINTS = 4096
 TONE_BIN = 2
 AMPLITUDE = 0.7071
 CYCLES = decoder.VALID_CYCLE + POINTS
+
+# Hann leaves a coherent tone in three bins, so a 4096-point record measures
+# five noise bins of the eight in the band and gives the other three their
+# mean; Blackman-Harris would measure none.
 WINDOW = "hann"
 
 
