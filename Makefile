@@ -124,7 +124,7 @@ long-tt: all
 	signoff sim build/long/long.toml long --corner tt | tee build/long/long-tt.txt
 
 # a -3 dBFS sine on bin 2 of a 4096-cycle record at tt, outside CI, at the
-# long record's reltol; about three and a half hours of CPU. The model runs
+# long record's reltol; about seven hours of CPU. The model runs
 # its block benches at the same corner beside it, and the record is then
 # set beside the model at the same tone with its noise off.
 sine-tt: all

@@ -109,8 +109,9 @@ The tests run as CI runs them with:
 `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`. Longer runs outside CI are `make long-tt` (a 1344-cycle
 sine record at reltol=3e-4 and rshunt=1e12), `make sine-tt` (a -3 dBFS sine
-on bin 2 of a 4096-cycle record at tt, decoded by the model's FFT code
-beside the ideal loop, about three and a half hours on one core),
+on bin 2 of a 4096-cycle record at tt at the long record's reltol, set
+beside the model at the same tone with its noise off, about seven hours on
+one core),
 `make crossings` (block benches at the corner crossings) and `make plots`
 (the datasheet's plots, each drawn by a script in `doc/plots/` from a
 `signoff sim` run that it names).
@@ -139,13 +140,17 @@ datasheet, section 6.4.
 
 ## 5. Open items
 
-Everything not met is listed in `signoff/pending`, which CI prints: ota1's
-gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB against 70 dB),
-CI's time, and the slew-then-linear settling law, which gives the step
-bench's 90% time at ss_cold but a summing-node residual 3.9 times below the
-bench's (the test that asks for a factor of 2 stays in as an expected
-failure). No transistor-level record of the -3 dBFS sine stands beside the
-model yet (`make sine-tt`, datasheet section 6.5).
+Everything not met or not built is listed in `signoff/pending`, which CI
+prints: ota1's gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB
+against 70 dB), CI's time (46 min 22 s against 30 minutes), the
+slew-then-linear settling law, which gives the step bench's 90% time at
+ss_cold but a summing-node residual below the bench's (the test that asks
+for a factor of 2 stays in as an expected failure), the stretch SNDR at tt
+(89.80 dB against 90 dB as a mean over 40 seeds), and the findings of the
+design review not built yet (design review, R17 to R24 and R26). No
+transistor-level record of the -3 dBFS sine stands beside the model yet,
+because one costs about 7 hours of CPU (`make sine-tt`, datasheet
+section 6.5).
 
 ## 6. Repository
 
