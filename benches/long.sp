@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .param level = 0
+.param long_record = 1
 .include $ROOT/benches/modulator_drive.inc
 
 * At the default tolerances, and at trtol=1, the kit flip-flops of dsm_ctrl
@@ -12,9 +13,8 @@
 * one timepoint with its clock low (design failures, section 2.11). At
 * reltol=3e-4 with bypass=1 the event came back at cycle 1151 in every run;
 * rshunt=1e12 (1 pS from every node to ground) removed it at 1.10 times the
-* CPU time. The drive file sets rshunt and leaves bypass off, and this
-* bench adds the tighter reltol.
-.option reltol=3e-4
+* CPU time. The drive file sets klu and rshunt, leaves bypass off, and takes
+* reltol=3e-4 for this record from long_record.
 
 .control
 * 0.318 V a side is 0.707 of the 0.45 V a side of full scale. 250 Hz is

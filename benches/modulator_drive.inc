@@ -1,7 +1,8 @@
 * ==============================================================================
 * modulator_drive.inc : bench sources and the modulator under test
 * ==============================================================================
-* The caller sets .param level, the differential input in FS.
+* The caller sets .param level, the differential input in FS, and
+* .param long_record, 1 for the long sine records and 0 otherwise.
 
 .include $ROOT/spice/integrator1_network.sp
 .include $ROOT/spice/integrator1.sp
@@ -19,7 +20,10 @@
 * tolerances (design failures, section 2.11). Device bypass is left off:
 * with bypass=1 the flip-flops of the settling count dropped to zero in one
 * timepoint ahead of a clock edge (design failures, section 2.16).
-.option klu rshunt=1e12
+* The long records run at reltol=3e-4, since at the default 1e-3 the
+* flip-flops were still mis-solved past about 1100 cycles (design failures,
+* section 2.11). The shorter decks keep the default.
+.option klu rshunt=1e12 reltol={long_record ? 3e-4 : 1e-3}
 
 * ------------------------------------------------------------------------------
 * Sources, clock and reset

@@ -4,13 +4,8 @@
 * ==============================================================================
 
 .param level = 0
+.param long_record = 1
 .include $ROOT/benches/modulator_drive.inc
-
-* The solver settings of the long record: the drive file sets klu and
-* rshunt=1e12 and leaves bypass off; this bench adds the tighter reltol, at
-* which the long record held dsm_ctrl's flip-flops past 1100 cycles (design
-* failures, section 2.11).
-.option reltol=3e-4
 
 .control
 * 0.3182 V a side is 0.707 of the 0.45 V a side of full scale. 125 Hz is

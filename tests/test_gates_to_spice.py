@@ -42,7 +42,39 @@ def test_pins_follow_kit_order():
     lines = convert(NETLIST).splitlines()
     assert lines[1] == ".subckt top vdd vss clk rst_n q"
     assert lines[2].split() == ["xn_1_", "clk", "n_0_", "rst_n", "vss", "vss", "vdd", "vdd",
-                                "stage_1_", "sky130_fd_sc_hd__dfrtp_1"]
+                                "q", "sky130_fd_sc_hd__dfrtp_1"]
+
+
+# ------------------------------------------------------------------------------
+# Aliases
+# ------------------------------------------------------------------------------
+
+def flop_output(text):
+    return convert(text).splitlines()[2].split()[8]
+
+
+def test_port_alias_ties_the_port():
+    assert flop_output(NETLIST) == "q"
+
+
+def test_alias_of_a_port_either_way_round():
+    assert flop_output(NETLIST.replace("assign q = stage[1];", "assign stage[1] = q;")) == "q"
+
+
+def test_alias_chain_reaches_the_port():
+    text = NETLIST.replace("assign q = stage[1];",
+                           "assign stage[0] = stage[1]; assign q = stage[0];")
+    assert flop_output(text) == "q"
+
+
+def test_two_ports_on_one_net_are_shorted():
+    text = NETLIST.replace("assign q = stage[1];", "assign q = stage[1]; assign rst_n = q;")
+    lines = convert(text).splitlines()
+    assert lines[2].split()[3] in ("q", "rst_n")
+    assert lines[2].split()[8] in ("q", "rst_n")
+    shorts = [line.split() for line in lines if line.startswith("v")]
+    assert len(shorts) == 1
+    assert sorted(shorts[0][1:3]) == ["q", "rst_n"] and shorts[0][3] == "0"
 
 
 def test_tie_net_is_not_ground():
