@@ -4,9 +4,21 @@
 
 export DESIGN_NAME        = dsm_ctrl
 export PLATFORM           = sky130hd
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/dsm_ctrl.sv
+export VERILOG_FILES      = $(PROJECT_ROOT)/build/rtl/dsm_ctrl.v
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
+
+# Simulated netlist
+# The flow places the netlist of flow/synth.ys that the whole-circuit runs
+# simulate, with no synthesis of its own, and changes no cell of it: no port
+# buffers, tie repair, resizing or timing repair, and no dummy clock load.
+# The clock tree is the only addition.
+export SYNTH_NETLIST_FILES     = $(PROJECT_ROOT)/build/rtl/dsm_ctrl.v
+export DONT_BUFFER_PORTS       = 1
+export GPL_TIMING_DRIVEN       = 0
+export SKIP_REPAIR_TIE_FANOUT  = 1
+export SKIP_CTS_REPAIR_TIMING  = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export CTS_ARGS                = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 # Timing corners
 # Each view lies just outside one of the modulator's corners. The ss view

@@ -21,9 +21,12 @@ module dsm_ctrl (
         else        dout <= y;
 
     // reset asserted at once, released on the second rising edge
+    // The first stage loads rst_n, which is high whenever the stage is out of
+    // reset, in place of a constant 1. A constant needs the kit's tie cell,
+    // whose unused second output stays unconnected and unannotated in timing.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) release_sync <= 2'b00;
-        else        release_sync <= {release_sync[0], 1'b1};
+        else        release_sync <= {release_sync[0], rst_n};
 
     assign int_rstb = release_sync[1];
     assign int_rst  = ~release_sync[1];
