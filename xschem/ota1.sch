@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 220 -90 0 0 {name=l_MP1_S lab=tail}
 C {devices/lab_pin.sym} 180 -60 0 1 {name=l_MP1_G lab=inp}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l_MP1_D lab=fn}
 C {devices/lab_pin.sym} 220 -60 0 0 {name=l_MP1_B lab=tail}
-T {lvt W/L 40/2, 8 fingers: weak inversion at 2.5 uA, flicker area} 260 -80 0 0 0.2 0.2 {}
+T {lvt W/L 40/2, 8 fingers: moderate inversion (gm/Id 15 at 2.5 uA, tt), large area for flicker} 260 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MS2 L=6 W=60 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -330 0 0 {name=l_MS2_S lab=vdd}
 C {devices/lab_pin.sym} 980 -300 0 1 {name=l_MS2_G lab=vbp}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 1220 -330 0 0 {name=l_MS1_S lab=vdd}
 C {devices/lab_pin.sym} 1180 -300 0 1 {name=l_MS1_G lab=vbp}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l_MS1_D lab=sn}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l_MS1_B lab=vdd}
-T {W/L 12/6 per finger: 0.5 uA at vbp as the 2/2 unit, 18x its flicker area} 1260 -320 0 0 0.2 0.2 {}
+T {W/L 12/6 per finger, 18x the flicker area of the 2/2 unit but not its ratio: 2.47 uA a side at tt, 1.54 at ss_cold and 4.04 at ff_hot, against half tails of 2.49, 1.75 and 3.59 uA} 1260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MQ2 L=1 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l_MQ2_S lab=sp}
 C {devices/lab_pin.sym} 980 -200 0 1 {name=l_MQ2_G lab=vbpc}
@@ -83,4 +83,4 @@ C {devices/lab_pin.sym} 1220 170 0 0 {name=l_MN1_D lab=fn}
 C {devices/lab_pin.sym} 1180 200 0 1 {name=l_MN1_G lab=cmc}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l_MN1_S lab=vss}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l_MN1_B lab=vss}
-T {W/L 6/10 per finger: 0.5 uA at vbn as the 1.5/2.5 unit, low saturation voltage for the swing at 125 C} 1260 180 0 0 0.2 0.2 {}
+T {W/L 6/10 per finger, the ratio of the 1.5/2.5 unit at 4x its length, low saturation voltage for the swing at 125 C. cmc settles 31 mV below vbn at tt (37 at ss_cold, 21 at ff_hot), and the output common mode as far below vcm} 1260 180 0 0 0.2 0.2 {}
