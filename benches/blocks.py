@@ -27,7 +27,7 @@ DECKS = {
     "noise":         ("benches/noise.sp", "benches/noise_post.py",
                       ["ota_band_uvrms", "ota_sampled_white_uvrms", "ktc_uvrms", "white_nv", "tau_ns"]),
     "comparator":    ("benches/comparator_threshold.sp", None, ["offset_mv", "hysteresis_mv"]),
-    "ota1_offset":   ("benches/ota1_offset.sp", None, ["offset_mv"]),
+    "ota1_offset":   ("benches/ota1_offset.sp", "benches/ota1_offset_post.py", ["offset_mv"]),
 }
 OTA1 = ["gain_db", "out_swing_gain_db", "gbw_mhz", "loop_mhz", "load_sum_p_ff"]
 

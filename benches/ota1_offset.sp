@@ -1,52 +1,59 @@
-* ota1_offset: first OTA offset in integrator1, phase 2
+* ota1_offset: first OTA offset with injection, integrator1 at zero input
 * ==============================================================================
-* ota1_offset.sp : input-referred offset of ota1 in its integrator
+* ota1_offset.sp : input-referred offset of ota1 through its own switches
 * ==============================================================================
+* At zero input the feedback y follows + - - + in every four cycles, so x1
+* steps between -a1, 0 and +a1 FS. Its mean is zero, so the leak of ota1's
+* finite gain adds no drift. The offset, charge injection of the switches
+* included, then is the only drift of x1, and ota1_offset_post.py divides it
+* by the integrator's gain, which the same record gives from the steps.
 
 .param level = 0
+
 .include $ROOT/spice/integrator1_network.sp
 .include $ROOT/spice/integrator1.sp
+.include $ROOT/spice/integrator2_network.sp
+.include $ROOT/spice/integrator2.sp
 
 * ------------------------------------------------------------------------------
-* Sources
+* Sources, clock, feedback and reset
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/bench_sources.inc
 
-* phase 2 with y = +1, reset open
-vhigh     high     0        {vdd}
+vclk_src  clk_s    0        pulse(0 {vdd} 0 2n 2n {period/2 - 2n} {period})
+rclk      clk_s    clk      50
+
+* y changes 20 ns into phase 1, as the comparator output does: high in cycles
+* 0 and 1, low in 2 and 3, and so on
+vy_src    y_s      0        pulse({vdd} 0 {2*period + 20n} 1n 1n {2*period - 1n} {4*period})
+ry        y_s      y        1k
+
+* reset released on the second rising clock edge, as dsm_ctrl releases it
+vrst_src  rst      0        pwl(0 {vdd} {period + 1n} {vdd} {period + 3n} 0)
+vrstb_src rstb     0        pwl(0 0 {period + 1n} 0 {period + 3n} {vdd})
+
+* ------------------------------------------------------------------------------
+* Bias, clocks, first integrator with its next stage's load
+* ------------------------------------------------------------------------------
 xbias     vdd 0 vbp vbpc vbnc vbn vcmi                         bias
+xclk      vdd 0 clk y p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb clkgen
 xint1     vdd 0 inp inn vrefp vrefn vcm vcmi x1p x1n
-+         0 high 0 high high 0 high 0 high 0 0 high
-+         0 high vbp vbpc vbnc vbn                             integrator1
-
-* ------------------------------------------------------------------------------
-* DC feedback
-* ------------------------------------------------------------------------------
-* Each summing node is held at vcmi plus its output's distance from vcm, and
-* cmc at vbn plus the output common-mode error, as the charges on Ci1 and the
-* sense capacitors hold them after a reset. This closes a DC loop around ota1,
-* so at the operating point x1 equals its offset.
-bsum_p    xint1.sum_p  0    v = v(x1p) - v(vcm) + v(vcmi)
-bsum_n    xint1.sum_n  0    v = v(x1n) - v(vcm) + v(vcmi)
-bcmc      xint1.cmc    0    v = (v(x1p) + v(x1n))/2 - v(vcm) + v(vbn)
-
-* The loop also has solutions with the input pair fully steered, which the
-* solver finds from a cold start, so it starts from balanced outputs.
-.nodeset v(x1p)=0.9 v(x1n)=0.9
++         p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb
++         rst rstb vbp vbpc vbnc vbn                           integrator1
+xint2     vdd 0 x1p x1n vrefp vrefn vcm vcmi x2p x2n
++         p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb
++         rst rstb vbp vbpc vbnc vbn                           integrator2
 
 .control
-op
+save v(x1p) v(x1n) v(p2) v(y) v(vrefp) v(vrefn)
 
-let offset_mv = (v(xint1.sum_p) - v(xint1.sum_n)) * 1e3
-let cm_error_mv = ((v(x1p) + v(x1n))/2 - v(vcm)) * 1e3
-echo "cm_error_mv = $&cm_error_mv"
+* reset, 2 cycles to settle and 4 measured, read at the end of each phase 1
+tran 1n 31.25u 0 20n
 
-* A common mode far from vcm is a false operating point, whose offset would
-* mean nothing, so the figure is left out and the run fails.
-if abs(cm_error_mv) < 200
-  echo "offset_mv = $&offset_mv"
-else
-  echo "ota1_offset: output common mode off by $&cm_error_mv mV, no offset"
-end
+let x1 = v(x1p) - v(x1n)
+let vref_diff = v(vrefp) - v(vrefn)
+set wr_singlescale
+set wr_vecnames
+wrdata offset_wave.txt v(p2) v(y) x1 vref_diff
 .endc
 .end
