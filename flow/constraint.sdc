@@ -20,7 +20,8 @@ set_output_delay -clock clk -max 1000 [all_outputs]
 set_output_delay -clock clk -min 0    [all_outputs]
 
 # rst_n is asynchronous and release_sync synchronises its release. Only the
-# assertion is bounded, from the pin to every reset input.
+# assertion is bounded, from the pin to every reset input. rst_n also drives
+# the data input of the first stage, which is left untimed for the same reason.
 set_max_delay 10 -from [get_ports rst_n] -to [all_registers -async_pins]
 
 # On-chip variation
