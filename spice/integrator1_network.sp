@@ -73,8 +73,10 @@ xci1_n16  sum_n outn   sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
 * ------------------------------------------------------------------------------
 * Reset: inputs to vcmi, outputs to vcm, cmc to vbn
 * ------------------------------------------------------------------------------
-* cmc has no DC path, so it starts wherever leakage leaves it; the reset puts
-* it at its balance point to avoid 10 to 20 cycles of railed outputs.
+* cmc has no DC path, so it starts wherever leakage leaves it. The reset
+* puts it at vbn, which is near its balance point but not on it (ota1's cmc
+* settles 21 to 37 mV below vbn over the corners), to avoid 10 to 20 cycles
+* of railed outputs.
 xrsum_p   vdd vss sum_p  vcmi   rst  rstb  tgate
 xrsum_n   vdd vss sum_n  vcmi   rst  rstb  tgate
 xrout_p   vdd vss outp   vcm    rst  rstb  tgate
