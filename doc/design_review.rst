@@ -249,8 +249,15 @@ The findings of the reviews are given in the following table. Those marked
        it holds no charge injection, while the agreement and the DC rows
        depend on the offset with injection.
      - low
-     - A transient of integrator1 through its switches at zero input.
-     - Not built yet (listed in signoff/pending).
+     - A transient of integrator1 through its own switches and clock
+       generator at zero input, reading the drift of x1 with y alternating
+       over the integrator's gain from the same record.
+     - The ota1 offset bench (``benches/ota1_offset.sp`` with
+       ``benches/ota1_offset_post.py``, tested by
+       ``tests/test_ota1_offset_post.py``) and its 30-sample mismatch run:
+       a spread of 1.66 mV at tt against 1.68 mV from the operating point,
+       and a planted 1 mV at ota1's input reads 1.004 mV (``signoff sim``
+       of the bench, 2026-12-25, 02:22 to 02:34 UTC).
    * - R19
      - ota1's sources (12 and 6 a finger) and sinks do not follow the bias
        units (2 and 2). At ss_cold a branch carries 1.54 uA, under half
@@ -275,9 +282,20 @@ The findings of the reviews are given in the following table. Those marked
        without failing, and gates_to_spice.py leaves a port open on
        ``assign PORT = net`` (its test asserts that result).
      - medium
-     - The flow takes build/rtl/dsm_ctrl.v, unannotated parasitics fail
-       the flow bench, and an alias ties its port.
-     - Not built yet (listed in signoff/pending).
+     - The flow places build/rtl/dsm_ctrl.v with no synthesis of its own
+       and adds only its clock tree. An unannotated driver and a routed
+       netlist that differs from the simulated one by more than its clock
+       buffers fail the flow bench. An alias ties its port, and two ports
+       on one net are joined by a 0 V source. The tie cell and the dummy
+       clock load that were the two unannotated drivers are gone (design
+       failures, section 2.20).
+     - ``tests/test_gates_to_spice.py`` (the alias either way round, a
+       chain of aliases and two ports on one net) and
+       ``tests/test_flow.py`` (a report with unannotated drivers, a
+       routed netlist with a changed cell) on cases in tests/cases; the
+       flow bench on the simulated netlist, 0 unannotated drivers
+       (``signoff sim signoff/modulator.toml flow --corner tt``,
+       2026-12-25, 02:43 UTC).
    * - R22
      - CI spent 2865 s on the modulator's benches in three waves of about
        955 s. Two waves of 14 runs and the rest come to about 35.6 min,

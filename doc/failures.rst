@@ -470,3 +470,16 @@ figure spreads by about 0.4 dB, so the stretch row was met by chance.
 fixed seeds, run side by side as one array through the loop. It reads
 89.83 dB at tt with a spread of 0.39 dB a seed, and a disjoint set of 40
 seeds agrees within 0.02 dB. The stretch row is printed as missed.
+
+2.20 Unannotated drivers in the routed logic
+--------------------------------------------
+
+OpenSTA found two drivers without parasitics at both corners of the flow:
+a dummy clock load that clock-tree synthesis added and the unused LO output
+of the conb_1 tie cell. The flow bench did not read the count, and the flow
+placed a netlist that it had synthesised again, not the one that the
+whole-circuit runs simulate. Fix: the flow places ``build/rtl/dsm_ctrl.v``
+and builds its clock tree without dummy loads, the synchroniser's first
+stage loads rst_n in place of a constant 1, so no tie cell is needed, and
+the flow bench fails on an unannotated driver or on a routed netlist that
+differs from the simulated one by more than its clock buffers.
