@@ -22,7 +22,8 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
 DECKS = {
     "ota2":          ("benches/ota2.sp", None, ["gain_db", "gbw_mhz", "loop_mhz"]),
     "step":          ("benches/step.sp", "benches/step_post.py",
-                      ["slew_v_us", "slew2_v_us", "slew_us", "step_fs", "residual_mv"]),
+                      ["slew_v_us", "slew2_v_us", "slew_us", "step_fs", "residual_mv",
+                       "steady_step_fs", "steady_x1_fs", "steady_residual_mv"]),
     "tail":          ("benches/ota_tail.sp", None, ["ota1_ua", "ota2_ua"]),
     "noise":         ("benches/noise.sp", "benches/noise_post.py",
                       ["ota_band_uvrms", "ota_sampled_white_uvrms", "ktc_uvrms", "white_nv", "tau_ns"]),

@@ -140,6 +140,10 @@ FIGURES = {
     "step.slew_us":               (None,                        0.0,   10.0),
     "step.step_fs":               (None,                       -2.0,    2.0),
     "step.residual_mv":           (None,                     -900.0,  900.0),
+    # the step of cycle 8, from x1 = -0.43 FS with the common mode settled
+    "step.steady_step_fs":        (None,                       -2.0,    2.0),
+    "step.steady_x1_fs":          (None,                       -2.0,    2.0),
+    "step.steady_residual_mv":    (None,                     -900.0,  900.0),
     "noise.ota_band_uvrms":       ("flicker_uvrms",             0.0, 1000.0),
     "noise.ota_sampled_white_uvrms": ("white_uvrms",            0.0, 1000.0),
     "noise.ktc_uvrms":            ("ktc_uvrms",                 0.0, 1000.0),

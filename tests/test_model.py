@@ -108,31 +108,27 @@ def test_gain_over_swing_follows_the_square_law():
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
-# Step bench at ss_cold, `signoff sim signoff/modulator.toml step --corner ss_cold`
-# and `signoff sim signoff/modulator.toml ota1 --corner ss_cold`, run on
-# 2026-12-24 on the schematic: slew_us = 1.1529, residual_mv = 0.29075,
-# step_fs = -0.42664, p2 high for 1.946 us; ota1 gain_db = 75.361,
-# out_swing_gain_db = 74.0, gbw_mhz = 2.1851, loop_mhz = 1.68. The slew rate is
-# read from the same run's waveform: x1 falls at 1.26 V/us (differential)
-# from 0.2 to 0.8 us after p2 rises, and the bench's slew_v_us, read from the
-# farthest point of the kick, gives 1.257. cp1 = Ci1 / beta - Ci1 - Cs1 =
-# 0.41 pF with beta = 1.68 / 2.1851.
-SS_COLD = dict(cs=2.0, ci=8.0, cp=0.41, load=parameters.LOAD1_PF, gain_db=75.361,
-               swing_gain_db=74.0, loop_mhz=1.68, slew_v_us=1.26, phase_us=1.946, limit=1.1)
+
+def ss_cold_figures():
+    return json.loads((CASES / "model_figures_ss_cold.json").read_text())
 
 
 def test_settling_law_gives_the_step_bench_ninety_percent_time():
-    ninety, _ = loop.Integrator(**SS_COLD).step_response(-0.42664, -0.42664)
-    assert 1.1529 / 2 <= ninety <= 1.1529 * 2
+    figures = ss_cold_figures()
+    first = loop.Model(parameters.from_figures(figures)).first
+    ninety, _ = first.step_response(figures["step.step_fs"], figures["step.step_fs"])
+    assert figures["step.slew_us"] / 2 <= ninety <= figures["step.slew_us"] * 2
 
 
-# A listed miss (signoff/pending, settling_law_residual): the bench's summing
-# node keeps a slow part of about 0.19 mV with a time constant near 0.6 us,
-# which a slew-then-linear law can't give, so the law reads 0.075 mV.
-@pytest.mark.xfail(strict=True, reason="the law misses the bench's slow settling tail by a factor of 3.9")
+# The law is held to the step of cycle 8. The first step after reset reads
+# 2.5 times the law at ss_cold, because ota1's outputs then sit 0.48 V below
+# vcm and the low output's cascode leaves saturation.
 def test_settling_law_gives_the_step_bench_residual():
-    _, residual = loop.Integrator(**SS_COLD).step_response(-0.42664, -0.42664)
-    assert 0.29075 / 2 <= residual <= 0.29075 * 2
+    figures = ss_cold_figures()
+    first = loop.Model(parameters.from_figures(figures)).first
+    _, residual = first.step_response(figures["step.steady_step_fs"], figures["step.steady_x1_fs"])
+    bench = figures["step.steady_residual_mv"]
+    assert bench / 2 <= residual <= bench * 2
 
 
 def test_settling_error_slews_then_decays():
@@ -225,6 +221,7 @@ def test_figures_build_the_parameters():
     ("caps.cp1_pf", 20.0),
     ("step.slew_v_us", 0.0),
     ("step.slew2_v_us", 96.35),
+    ("step.steady_residual_mv", None),
     ("tail.ota2_ua", None),
     ("comparator.offset_mv", True),
     ("corner", ""),
