@@ -8,7 +8,8 @@
 * cycles after reset ota1's outputs sit up to 0.5 V below vcm while its
 * common-mode feedback settles, so the first step does not show the
 * integrator in normal operation. Cycles 2 to 7 sample u = +1 FS, which
-* holds x1, and the common mode comes to within about 0.05 V of vcm.
+* holds x1, and the common mode comes to within 70 mV of vcm. x2 runs into
+* its limit meanwhile, which does not load x1 in phase 2.
 
 .param level   = -0.707
 .param idle    = {(1 - level) * vref / 2}
@@ -85,8 +86,8 @@ meas tran x1_steady_end find x1 at=p2_fall_steady
 let steady_step_fs = (x1_steady_end - x1_steady_start) / 0.9
 let steady_x1_fs = x1_steady_end / 0.9
 
-* Read 5 ns before p2 crosses mid-rail, because the switches' turn-off
-* already moves the summing nodes by up to 0.15 mV (ff_hot) at mid-rail.
+* Read 5 ns before p2 falls through 0.9 V, because the switches' turn-off
+* has already moved the summing nodes by up to 0.15 mV (ff_hot) there.
 let steady_read = p2_fall_steady - 5n
 meas tran steady_residual find summing at=$&steady_read
 let steady_residual_mv = steady_residual * 1e3
