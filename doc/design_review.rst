@@ -34,12 +34,12 @@ The findings of the reviews are given in the following table. Those marked
        (0.33 pF at ss_cold as built). The model is to use the slew-then-linear
        law from the step through Ci1.
      - Bench ``step`` at ss_cold (section 2), and ``tests/test_model.py``
-       against that run's figures. The law gives the 90% time within 0.4%
-       (1.149 against 1.153 us) but a summing-node residual of 0.075 mV
-       against 0.291 mV, a factor of 3.9 where 2 is asked: the bench shows
-       a slow part of about 0.19 mV with a time constant near 0.6 us that
-       the law does not hold. The case stays in as an expected failure and
-       is listed in signoff/pending (settling_law_residual).
+       against the figure set of a recorded ss_cold run. The law gives the
+       90% time within 0.6% (1.181 against 1.175 us) and, for the step that
+       the bench takes again in cycle 8, a summing-node residual of 0.166
+       against 0.140 mV. The first step after reset reads 0.202 mV, 2.5
+       times the law, because ota1's output common mode is still 0.48 V
+       below vcm there (design failures, section 2.21; R19).
    * - R2
      - Referred through Cs1, ngspice's input noise of integrator1 reads 5.5
        times ota1's own noise and would fail the 20 uV row on a circuit that
@@ -263,7 +263,10 @@ The findings of the reviews are given in the following table. Those marked
        units (2 and 2). At ss_cold a branch carries 1.54 uA, under half
        the 3.46 uA tail, so a large step cuts the cascode off. The output
        common mode sits 20 to 38 mV below vcm, and the CMFB capacitors
-       have their bottom plates on cmc.
+       have their bottom plates on cmc. After reset ota1's outputs start
+       0.48, 0.42 and 0.30 V below vcm (ss_cold, tt, ff_hot) and lose a
+       third of that each cycle, because cmc is reset to vbn, 37 mV from
+       its balance point, and seen through a common-mode gain of 0.084.
      - medium
      - Ratios that follow the bias units at every corner, and the CMFB
        capacitors turned with the top plate on the sensitive node.

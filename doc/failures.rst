@@ -483,3 +483,22 @@ and builds its clock tree without dummy loads, the synchroniser's first
 stage loads rst_n in place of a constant 1, so no tie cell is needed, and
 the flow bench fails on an unannotated driver or on a routed netlist that
 differs from the simulated one by more than its clock buffers.
+
+2.21 Step bench in the first cycle after reset
+----------------------------------------------
+
+The settling law gave 0.081 mV for the largest step at ss_cold against the
+step bench's 0.202 mV. With phase 2 held 6 us longer the summing node
+settled to 0.139 mV, an in-circuit gain of 68.8 dB against the ota1 bench's
+75.1 dB, and a further 0.042 mV decayed with a time constant of 0.42 us.
+The step fell in the first cycle after reset, with ota1's outputs 0.48 V
+below vcm. The reset leaves cmc at vbn, 37 mV above the level at which
+ota1's sinks balance its sources (design review, R19), and the common-mode
+feedback moves cmc by only 0.084 of the output common mode. The low output's
+NMOS cascode kept 76 mV against a saturation voltage of 54 mV, and the
+common mode recovered during the phase with a time constant of 0.27 us. In
+copies of the bench an ideal common-mode feedback gave 0.082 mV, ideal bias
+voltages 0.208 mV and ideal switches 0.130 mV. Fix: the bench takes the same
+step again in cycle 8, after six cycles at u = +1 FS, and the law is held to
+that step (0.166 mV against 0.140 mV at ss_cold). The first step and its
+sign-off row are unchanged.
