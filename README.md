@@ -144,7 +144,7 @@ Everything not met or not built is listed in `signoff/pending`, which CI
 prints: ota1's gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB
 against 70 dB), CI's time (46 min 22 s against 30 minutes), the stretch SNDR at tt
 (89.80 dB against 90 dB as a mean over 40 seeds), and the findings of the
-design review not built yet (design review, R17 to R24 and R26). No
+design review not built yet (design review, R19, R20, R22 to R24 and R26). No
 transistor-level record of the -3 dBFS sine stands beside the model yet,
 because one costs about 7 hours of CPU (`make sine-tt`, datasheet
 section 6.5).
