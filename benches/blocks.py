@@ -12,6 +12,8 @@ import re
 import subprocess
 import sys
 
+import extracted_loads
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ["bias", "ota1", "ota2", "cmfb", "tgate", "comparator", "clkgen", "integrator1"]
 
@@ -20,26 +22,50 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
 
 # deck, post script, figures that it must print
 DECKS = {
-    "ota2":          ("benches/ota2.sp", None, ["gain_db", "gbw_mhz", "loop_mhz"]),
+    "ota2":          ("benches/ota2.sp", "benches/swing.py",
+                      ["gain_db", "out_swing_gain_db", "gbw_mhz", "loop_mhz", "out_limit_fs"]),
     "step":          ("benches/step.sp", "benches/step_post.py",
                       ["slew_v_us", "slew2_v_us", "slew_us", "step_fs", "residual_mv"]),
     "tail":          ("benches/ota_tail.sp", None, ["ota1_ua", "ota2_ua"]),
-    "noise":         ("benches/noise.sp", "benches/noise_post.py",
-                      ["ota_band_uvrms", "ota_sampled_white_uvrms", "ktc_uvrms", "white_nv", "tau_ns"]),
     "comparator":    ("benches/comparator_threshold.sp", None, ["offset_mv", "hysteresis_mv"]),
     "ota1_offset":   ("benches/ota1_offset.sp", None, ["offset_mv"]),
+    "clkgen":        ("benches/clkgen.sp", None, ["phase_us"]),
 }
-OTA1 = ["gain_db", "out_swing_gain_db", "gbw_mhz", "loop_mhz", "load_sum_p_ff"]
+LOADS = ("benches/loads.sp", None, ["x1_pf", "x2_pf", "sum2_pf"])
+OTA1 = ["gain_db", "out_swing_gain_db", "gbw_mhz", "loop_mhz", "load_sum_p_ff", "out_limit_fs"]
+NOISE = ["ota_band_uvrms", "ota_sampled_white_uvrms", "ktc_uvrms", "white_nv", "tau_ns", "feedback"]
+
+# the run behind each group of figures
+RUNS = {
+    "ota1":          "benches/ota1.py",
+    "ota2":          "benches/ota2.sp",
+    "step":          "benches/step.sp",
+    "tail":          "benches/ota_tail.sp",
+    "noise":         "benches/noise.py",
+    "comparator":    "benches/comparator_threshold.sp",
+    "ota1_offset":   "benches/ota1_offset.sp",
+    "clkgen":        "benches/clkgen.sp",
+    "loads":         "benches/loads.sp",
+    "caps":          "MIM capacitors of the netlist",
+    "temp_c":        "corner",
+    "vdd":           "corner",
+}
+DERIVED = {
+    "caps.cp1_pf":       "Ci1 / beta - Ci1 - Cs1, beta = ota1.loop_mhz / ota1.gbw_mhz",
+    "loads.load1_pf":    "loads.x1_pf - caps.ci1_pf - loads.across1_pf",
+    "loads.load2_pf":    "loads.x2_pf - caps.ci2_pf",
+    "loads.cp2_pf":      "loads.sum2_pf - caps.ci2_pf - caps.cs2a_pf - caps.cs2b_pf",
+}
 
 # capacitors of the two integrators, by the nets that they join
 INTEGRATOR1_CAPS = {"cs1": ("top_p", "bot_p"), "ci1": ("sum_p", "outp")}
 INTEGRATOR2_CAPS = {"cs2a": ("top_p", "bota_p"), "cs2b": ("top_p", "botb_p"), "ci2": ("sum_p", "outp")}
 CAP_LINE = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$", re.I)
 
-# The states clip where ota1's output devices leave saturation, about
-# 0.5 V from vcm a side at 1.8 V; no run of this bench reaches that level,
-# so the limit is an estimate and gates nothing at -3 dBFS (x1 peaks at 0.79).
-SWING_LIMIT_FS = 1.1
+# top-level nets of the two states, with the wire loads of the top level
+STATE_NETS = ("x1p", "x1n", "x2p", "x2n")
+SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.I)
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def header():
@@ -60,7 +86,10 @@ def figures_of(text, wanted, where):
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
-            found[match.group(1)] = float(match.group(2))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RuntimeError(f"{where}: garbled figure line '{line.strip()}'") from None
     missing = [name for name in wanted if name not in found]
     if missing:
         raise RuntimeError(f"{where}: no figure {', '.join(missing)}")
@@ -78,8 +107,8 @@ def run(command, folder, log):
     return text
 
 
-def deck_figures(work, name):
-    deck, post, wanted = DECKS[name]
+def deck_figures(work, name, entry=None):
+    deck, post, wanted = entry or DECKS[name]
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text(deck))
@@ -92,11 +121,51 @@ def deck_figures(work, name):
     return {f"{name}.{key}": value for key, value in figures_of(text, wanted, name).items()}
 
 
-def ota1_figures(work):
-    folder = work / "ota1"
+def command_figures(work, name, wanted):
+    folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    text = run([sys.executable, str(ROOT / "benches/ota1.py")], folder, "bench.log")
-    return {f"ota1.{key}": value for key, value in figures_of(text, OTA1, "ota1").items()}
+    text = run([sys.executable, str(ROOT / RUNS[name])], folder, "bench.log")
+    return {f"{name}.{key}": value for key, value in figures_of(text, wanted, name).items()}
+
+
+def spice_value(text):
+    match = SPICE_VALUE.match(text)
+    if not match:
+        raise RuntimeError(f"unreadable capacitance {text}")
+    return float(match.group(1)) * SCALE[match.group(2) and match.group(2).lower()]
+
+
+def state_wires():
+    """The top level's wire capacitors on x1 and x2, as deck lines with every other net grounded."""
+    lines = extracted_loads.subckt_lines((ROOT / "spice/amploop_dsm.sp").read_text(), "amploop_dsm")
+    wires = []
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0] not in "cC" or not set(fields[1:3]) & set(STATE_NETS):
+            continue
+        if len(fields) != 4:
+            raise RuntimeError(f"amploop_dsm: unreadable capacitor line: {line}")
+        nodes = [net if net in STATE_NETS else "0" for net in fields[1:3]]
+        wires.append(f"{fields[0]} {nodes[0]} {nodes[1]} {spice_value(fields[3]):.5e}")
+    missing = [net for net in STATE_NETS if not any(f" {net} " in f" {wire} " for wire in wires)]
+    if missing:
+        raise RuntimeError(f"amploop_dsm: no wire capacitance on {', '.join(missing)}")
+    return "\n".join(wires) + "\n"
+
+
+def load_figures(work):
+    folder = work / "loads"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "wires.sp").write_text(state_wires())
+    return deck_figures(work, "loads", LOADS)
+
+
+def across_ci1_pf():
+    """Extracted capacitance between the plates of Ci1 beside its MIM devices, mean of both sides (pF)."""
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    pairs = extracted_loads.capacitors(netlist, "integrator1")
+    sides = [pairs.get(("outp", "sum_p"), 0.0), pairs.get(("outn", "sum_n"), 0.0)]
+    return sum(sides) / len(sides) * 1e12
 
 
 def capacitor_lines(text, subckt, nets):
@@ -118,12 +187,13 @@ def capacitor_lines(text, subckt, nets):
     return lines
 
 
-def capacitor_figures(work):
+def capacitor_figures(work, second=True):
     """Each integrator capacitor at this corner, from a 1 kHz admittance."""
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    network = (ROOT / "spice/integrator2_network.sp").read_text()
     groups = capacitor_lines(netlist, "integrator1", INTEGRATOR1_CAPS)
-    groups |= capacitor_lines(network, "integrator2_network", INTEGRATOR2_CAPS)
+    if second:
+        network = (ROOT / "spice/integrator2_network.sp").read_text()
+        groups |= capacitor_lines(network, "integrator2_network", INTEGRATOR2_CAPS)
 
     folder = work / "caps"
     folder.mkdir(parents=True, exist_ok=True)
@@ -144,7 +214,8 @@ def capacitor_figures(work):
 def block_figures(work, workers=3):
     """Every block figure that the loop model takes, from runs at this corner."""
     work = pathlib.Path(work)
-    jobs = [lambda: ota1_figures(work), lambda: capacitor_figures(work)]
+    jobs = [lambda: command_figures(work, "ota1", OTA1), lambda: command_figures(work, "noise", NOISE),
+            lambda: capacitor_figures(work), lambda: load_figures(work)]
     jobs += [lambda name=name: deck_figures(work, name) for name in DECKS]
     figures = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -154,8 +225,19 @@ def block_figures(work, workers=3):
     # ota1's input capacitance from its loop: beta = loop / gbw = Ci1 / (Ci1 + Cs1 + Cp)
     beta = figures["ota1.loop_mhz"] / figures["ota1.gbw_mhz"]
     figures["caps.cp1_pf"] = max(figures["caps.ci1_pf"] / beta - figures["caps.ci1_pf"] - figures["caps.cs1_pf"], 0.0)
-    figures["swing.x1_limit_fs"] = SWING_LIMIT_FS
-    figures["swing.x2_limit_fs"] = SWING_LIMIT_FS
+
+    # Loads beyond each integrating capacitor, and integrator2's summing-node
+    # parasitic, from the node readings of loads.sp. Counted: every device,
+    # junction, wire and MIM capacitor on the node at its phase-2 operating
+    # point (the OTA's own output, cmfb's sense capacitor, the off switches,
+    # the comparator's inputs on x2, the top level's wires). Not counted: Ci
+    # itself with the extracted coupling across its plates, which widens Ci1
+    # and loads nothing, and on the summing node Ci2, Cs2a and Cs2b.
+    figures["loads.across1_pf"] = across_ci1_pf()
+    figures["loads.load1_pf"] = figures["loads.x1_pf"] - figures["caps.ci1_pf"] - figures["loads.across1_pf"]
+    figures["loads.load2_pf"] = figures["loads.x2_pf"] - figures["caps.ci2_pf"]
+    figures["loads.cp2_pf"] = (figures["loads.sum2_pf"] - figures["caps.ci2_pf"]
+                               - figures["caps.cs2a_pf"] - figures["caps.cs2b_pf"])
     figures["corner"] = os.environ["SIGNOFF_CORNER"]
     figures["temp_c"] = float(os.environ["SIGNOFF_TEMP"])
     figures["vdd"] = float(os.environ["SIGNOFF_VDD"])

@@ -79,6 +79,8 @@ compose offs values off_a off_b off_c off_d
 compose ons values on_a on_b on_c on_d on_e on_f
 let gap1 = vecmin(ons) - vecmax(offs)
 let slow1 = off_c - off_a
+compose starts values on_a on_c on_e
+let start1 = vecmax(starts)
 
 * clk rises in cycle 2
 foreach name off_a off_b off_c off_d off_e off_f
@@ -102,6 +104,7 @@ compose offs values off_a off_b off_c off_d off_e off_f
 compose ons values on_a on_b on_c on_d
 let gap2 = vecmin(ons) - vecmax(offs)
 let slow2 = off_c - off_a
+let width1 = off_a - start1
 
 * clk falls in cycle 2, dn follows p2d
 foreach name off_a off_b off_c off_d off_e off_f
@@ -125,6 +128,8 @@ compose offs values off_a off_b off_c off_d
 compose ons values on_a on_b on_c on_d on_e on_f
 let gap3 = vecmin(ons) - vecmax(offs)
 let slow3 = off_c - off_a
+compose starts values on_a on_c on_e
+let start2 = vecmax(starts)
 
 * clk rises in cycle 3
 foreach name off_a off_b off_c off_d off_e off_f
@@ -148,12 +153,19 @@ compose offs values off_a off_b off_c off_d off_e off_f
 compose ons values on_a on_b on_c on_d
 let gap4 = vecmin(ons) - vecmax(offs)
 let slow4 = off_c - off_a
+let width2 = off_a - start2
 
 * figures, power over cycles 1 and 2
 compose gaps values gap1 gap2 gap3 gap4
 compose slows values slow1 slow2 slow3 slow4
 let gap_ns = vecmin(gaps) * 1e9
 let delay_ns = vecmin(slows) * 1e9
+
+* Charge moves only while p2 holds the top plates on the summing nodes and
+* dp, dn or p2d the bottom plates on a reference, so the integrating phase
+* runs from the last of those rises to the fall of p2, in the shorter cycle.
+compose widths values width1 width2
+let phase_us = vecmin(widths) * 1e6
 let t1 = rise1 - 10n
 let t2 = rise3 - 10n
 let supply = -v(vsrc) * i(vsup)
@@ -161,6 +173,7 @@ meas tran supply_w avg supply from=$&t1 to=$&t2
 let power_uw = supply_w * 1e6
 echo "gap_ns = $&gap_ns"
 echo "delay_ns = $&delay_ns"
+echo "phase_us = $&phase_us"
 echo "power_uw = $&power_uw"
 .endc
 .end

@@ -12,16 +12,13 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import noise, waveform  # noqa: E402
 
-# feedback factor Ci1 / (Ci1 + Cs1) of 16 and 4 units; leaving out the input
-# capacitance of ota1 makes it a little high, so the figure errs high
-FEEDBACK = 16 / 20
-
 work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+feedback = noise.feedback_factor(work / "caps.txt")
 freq, (output_density,) = waveform.read_wrdata(work / "output_noise.txt", 1)
 params = dict(line.split() for line in (work / "params.txt").read_text().splitlines() if line.strip())
 cs1 = float(params["cs1_f"])
 
-density = FEEDBACK * output_density
+density = feedback * output_density
 white_density, tau = noise.white_and_tau(freq, density)
 
 total, parts = noise.input_noise(freq, density, white_density, tau, cs1,
@@ -31,6 +28,7 @@ for name, power in parts.items():
     print(f"{name}_uvrms = {np.sqrt(power) * 1e6:.3f}")
 print(f"white_nv = {white_density * 1e9:.2f}")
 print(f"tau_ns = {tau * 1e9:.1f}")
+print(f"feedback = {feedback:.4f}")
 
 # vcmi is sampled on both sides of Cs1 alike, so it reaches the differential
 # input only through their mismatch; it is printed and not added

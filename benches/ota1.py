@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import extracted_loads  # noqa: E402
+import swing  # noqa: E402
 
 NETS = ("sum_p", "sum_n", "outp", "outn")
 OTA_PORTS = {"inp": "sum_n", "inn": "sum_p", "outp": "outp", "outn": "outn"}
@@ -57,11 +58,16 @@ def main():
     figures = [line for line in result.stdout.splitlines() if FIGURE.match(line.strip())]
     if result.returncode != 0 or not figures:
         raise SystemExit(f"ngspice failed, see {work}/run.log")
+    try:
+        limit = swing.limit_fs(result.stdout)
+    except swing.ReadError as error:
+        raise SystemExit(f"ota1 output range: {error}, see {work}/run.log")
 
     for net, value in totals.items():
         print(f"load_{net}_ff = {value * 1e15:.2f}")
     for line in figures:
         print(line.strip())
+    print(f"out_limit_fs = {limit:.4f}")
 
 
 if __name__ == "__main__":

@@ -239,6 +239,51 @@ set cm_pm_phase1_deg = $&cm_pm_phase1_deg
 set cm_loop_phase1_mhz = $&cm_loop_phase1_mhz
 
 * ------------------------------------------------------------------------------
+* Output range, phase 2
+* ------------------------------------------------------------------------------
+* The gain is read against the output that the operating point reached,
+* since the outputs stop short of their targets once the OTA saturates.
+alter iinjc acmag = 0
+alter vp1   = gnd
+alter vp1b  = vs
+alter vp1d  = gnd
+alter vp1db = vs
+alter vp2   = vs
+alter vp2b  = gnd
+alter vp2d  = vs
+alter vp2db = gnd
+alter vdp   = vs
+alter vdpb  = gnd
+alter vdn   = gnd
+alter vdnb  = vs
+alter vinjp acmag = 1
+alter vinjn acmag = 1
+foreach level 0.000 0.025 0.050 0.075 0.100 0.125 0.150 0.175 0.200 0.225 0.250 0.275 0.300 0.325 0.350 0.375 0.400 0.425 0.450 0.475 0.500 0.525 0.550 0.575 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800
+  alter vswp = $level
+  alter vswn = -$level
+  op
+  let reached = v(outp) - v(outn)
+  set reached = $&reached
+  ac lin 1 1 1
+  let admag = mag((v(outp)-v(outn))/(v(gip)-v(gin)))
+  echo "swing_up $reached $&admag"
+end
+foreach level 0.000 0.025 0.050 0.075 0.100 0.125 0.150 0.175 0.200 0.225 0.250 0.275 0.300 0.325 0.350 0.375 0.400 0.425 0.450 0.475 0.500 0.525 0.550 0.575 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800
+  alter vswp = -$level
+  alter vswn = $level
+  op
+  let reached = v(outp) - v(outn)
+  set reached = $&reached
+  ac lin 1 1 1
+  let admag = mag((v(outp)-v(outn))/(v(gip)-v(gin)))
+  echo "swing_down $reached $&admag"
+end
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter vswp = 0
+alter vswn = 0
+
+* ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 echo "gain_db = $gain_db"

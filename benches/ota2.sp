@@ -151,6 +151,35 @@ set cm_pm_deg = $&cm_pm_deg
 set cm_loop_mhz = $&cm_loop_mhz
 alter iinjc acmag = 0
 
+* gain with the outputs held at vcm +/- 0.4 V
+alter vswp = 0.4
+alter vswn = -0.4
+alter vinjp acmag = 1
+alter vinjn acmag = 1
+ac dec 10 1 10
+let ad = (v(outp)-v(outn))/(v(gip)-v(gin))
+let admag = mag(ad)
+meas ac a1 find admag at=1
+let sw1 = a1
+set sw1 = $&sw1
+alter vswp = -0.4
+alter vswn = 0.4
+ac dec 10 1 10
+let ad = (v(outp)-v(outn))/(v(gip)-v(gin))
+let admag = mag(ad)
+meas ac a1 find admag at=1
+let sw1 = $sw1
+let sw2 = a1
+let out_swing_gain_db = 20*log10(sw2)
+if sw1 < sw2
+  let out_swing_gain_db = 20*log10(sw1)
+end
+set out_swing_gain_db = $&out_swing_gain_db
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter vswp = 0
+alter vswn = 0
+
 * ------------------------------------------------------------------------------
 * Phase 1: holding, Cs2 off the summing nodes, comparator load only
 * ------------------------------------------------------------------------------
@@ -177,7 +206,7 @@ alter iinjp acmag = 1
 alter iinjn acmag = 1
 ac dec 20 1 1e9
 let ti = -1/i(vinjp) - 1
-let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac fc when tmag=1 fall=1
@@ -196,7 +225,7 @@ alter vinjc acmag = 0
 alter iinjc acmag = 1
 ac dec 20 1 1e9
 let ti = -1/i(vinjc) - 1
-let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac fc when tmag=1 fall=1
@@ -207,6 +236,51 @@ set cm_pm_phase1_deg = $&cm_pm_phase1_deg
 set cm_loop_phase1_mhz = $&cm_loop_phase1_mhz
 
 * ------------------------------------------------------------------------------
+* Output range, phase 2
+* ------------------------------------------------------------------------------
+* The gain is read against the output that the operating point reached,
+* since the outputs stop short of their targets once the OTA saturates.
+alter iinjc acmag = 0
+alter vp1   = gnd
+alter vp1b  = vs
+alter vp1d  = gnd
+alter vp1db = vs
+alter vp2   = vs
+alter vp2b  = gnd
+alter vp2d  = vs
+alter vp2db = gnd
+alter vdp   = vs
+alter vdpb  = gnd
+alter vdn   = gnd
+alter vdnb  = vs
+alter vinjp acmag = 1
+alter vinjn acmag = 1
+foreach level 0.000 0.025 0.050 0.075 0.100 0.125 0.150 0.175 0.200 0.225 0.250 0.275 0.300 0.325 0.350 0.375 0.400 0.425 0.450 0.475 0.500 0.525 0.550 0.575 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800
+  alter vswp = $level
+  alter vswn = -$level
+  op
+  let reached = v(outp) - v(outn)
+  set reached = $&reached
+  ac lin 1 1 1
+  let admag = mag((v(outp)-v(outn))/(v(gip)-v(gin)))
+  echo "swing_up $reached $&admag"
+end
+foreach level 0.000 0.025 0.050 0.075 0.100 0.125 0.150 0.175 0.200 0.225 0.250 0.275 0.300 0.325 0.350 0.375 0.400 0.425 0.450 0.475 0.500 0.525 0.550 0.575 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800
+  alter vswp = -$level
+  alter vswn = $level
+  op
+  let reached = v(outp) - v(outn)
+  set reached = $&reached
+  ac lin 1 1 1
+  let admag = mag((v(outp)-v(outn))/(v(gip)-v(gin)))
+  echo "swing_down $reached $&admag"
+end
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter vswp = 0
+alter vswn = 0
+
+* ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 echo "gain_db = $gain_db"
@@ -215,6 +289,7 @@ echo "cm_pm_deg = $cm_pm_deg"
 echo "pm_phase1_deg = $pm_phase1_deg"
 echo "cm_pm_phase1_deg = $cm_pm_phase1_deg"
 echo "gbw_mhz = $gbw_mhz"
+echo "out_swing_gain_db = $out_swing_gain_db"
 echo "loop_mhz = $loop_mhz"
 echo "loop_phase1_mhz = $loop_phase1_mhz"
 echo "cm_loop_mhz = $cm_loop_mhz"

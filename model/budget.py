@@ -137,7 +137,7 @@ TERMS = {
     "ktc":           ("ktc_uvrms",),
     "sampled_white": ("white_uvrms",),
     "flicker":       ("flicker_uvrms",),
-    "distortion":    ("gain1_db", "swing_gain1_db", "gain2_db", "x1_limit_fs", "x2_limit_fs"),
+    "distortion":    ("gain1_db", "swing_gain1_db", "gain2_db", "swing_gain2_db", "x1_limit_fs", "x2_limit_fs"),
     "settling":      ("loop1_mhz", "slew1_v_us", "loop2_mhz", "slew2_v_us"),
     "comparator":    ("comparator_offset_mv", "comparator_hysteresis_mv"),
     "offset":        ("ota1_offset_mv",),

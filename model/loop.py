@@ -151,7 +151,7 @@ class Model:
                                 params.gain1_db, params.swing_gain1_db, params.loop1_mhz,
                                 params.slew1_v_us, params.phase_us, params.x1_limit_fs)
         self.second = Integrator(params.cs2a_pf + params.cs2b_pf, params.ci2_pf, params.cp2_pf,
-                                 params.load2_pf, params.gain2_db, params.gain2_db, params.loop2_mhz,
+                                 params.load2_pf, params.gain2_db, params.swing_gain2_db, params.loop2_mhz,
                                  params.slew2_v_us, params.phase_us, params.x2_limit_fs)
         self.r = params.r
         self.input_offset = params.ota1_offset_mv * 1e-3 / FULL_SCALE

@@ -2,6 +2,8 @@
 # noise.py : in-band input noise of the first integrator
 # ==============================================================================
 
+import pathlib
+
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
@@ -88,3 +90,22 @@ def white_and_tau(freq, density, band=(100e3, 300e3)):
     target = np.log(white / np.sqrt(2))
     pole = float(np.exp(np.log(f1) + (target - d1) / (d2 - d1) * np.log(f2 / f1)))
     return white, 1 / (2 * np.pi * pole)
+
+
+def feedback_factor(path):
+    """Ci1 / (Ci1 + Cs1) from the capacitor reading in `path`, one 'name = pF' a line.
+
+    Leaving out ota1's input capacitance makes it a little high, so the input
+    noise referred through it errs high.
+    """
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        values[name.strip()] = value
+    try:
+        ci1, cs1 = float(values["ci1_pf"]), float(values["cs1_pf"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no readable ci1_pf and cs1_pf") from None
+    if not (ci1 > 0 and cs1 > 0):
+        raise ValueError(f"{path}: Ci1 = {ci1} and Cs1 = {cs1} pF must both be positive")
+    return ci1 / (ci1 + cs1)

@@ -5,14 +5,13 @@
 import dataclasses
 import math
 
-FULL_SCALE = 0.9        # V differential
-SWING_FS = 0.8 / 0.9    # vcm +/- 0.4 V on each output, where the swing gain is taken
-PHASE_US = 1.93         # integrating phase, half a period less the gaps
+FULL_SCALE = 0.9            # V differential
+SWING_FS = 0.8 / 0.9        # vcm +/- 0.4 V on each output, where the swing gain is taken
+HALF_PERIOD_US = 0.5 / 0.256
 
-# No block run gives these. cp2 is the wiring and ota2 input at each summing
-# node of integrator2. load1 and load2 are the loads on each output beyond
-# the integrating capacitor, set so that the first move of each output the
-# wrong way matches the step bench at ss_cold (2.75 and 1.0 times the step).
+# Design values of the ideal model and the tests. from_figures takes each
+# from a block run at its corner.
+PHASE_US = 1.93
 CP2_PF = 0.1
 LOAD1_PF = 0.4
 LOAD2_PF = 0.25
@@ -43,8 +42,9 @@ class Parameters:
     loop1_mhz:                  float = math.inf
     slew1_v_us:                 float = math.inf
 
-    # ota2 in its integrator, gain flat over its swing
+    # ota2 in its integrator (dB, MHz, V/us differential)
     gain2_db:                   float = math.inf
+    swing_gain2_db:             float = math.inf
     loop2_mhz:                  float = math.inf
     slew2_v_us:                 float = math.inf
 
@@ -121,41 +121,76 @@ def output_load(cs, ci, cp, load):
 # the load on each side, so a slew rate above twice that is a misread step.
 SLEW_MARGIN = 2.0
 
+# The noise bench reads Cs1 and Ci1 from the same netlist at the same corner,
+# so its feedback factor must equal the one of the capacitor reading.
+FEEDBACK_TOLERANCE = 1e-3
+
 # key: (field, lowest, highest), each bound inclusive
 FIGURES = {
-    "temp_c":                     ("temp_c",                  -60.0,  175.0),
-    "vdd":                        ("vdd",                       1.0,    2.2),
-    "ota1.gain_db":               ("gain1_db",                 20.0,  160.0),
-    "ota1.out_swing_gain_db":     ("swing_gain1_db",           20.0,  160.0),
-    "ota1.gbw_mhz":               (None,                        0.01, 1000.0),
-    "ota1.loop_mhz":              ("loop1_mhz",                 0.01, 1000.0),
-    "ota2.gain_db":               ("gain2_db",                 20.0,  160.0),
-    "ota2.gbw_mhz":               (None,                        0.01, 1000.0),
-    "ota2.loop_mhz":              ("loop2_mhz",                 0.01, 1000.0),
+    # the specification's operating range
+    "temp_c":                     ("temp_c",                  -40.0,  125.0),
+    "vdd":                        ("vdd",                       1.71,   1.89),
+
+    # One folded-cascode stage gives no more than about 120 dB, and below
+    # 20 dB the integrators' leak would exceed a tenth of each step.
+    "ota1.gain_db":               ("gain1_db",                 20.0,  120.0),
+    "ota1.out_swing_gain_db":     ("swing_gain1_db",           20.0,  120.0),
+    "ota2.gain_db":               ("gain2_db",                 20.0,  120.0),
+    "ota2.out_swing_gain_db":     ("swing_gain2_db",           20.0,  120.0),
+
+    # A few uA into pF loads crosses unity well below 100 MHz.
+    "ota1.gbw_mhz":               (None,                        0.01,  100.0),
+    "ota1.loop_mhz":              ("loop1_mhz",                 0.01,  100.0),
+    "ota2.gbw_mhz":               (None,                        0.01,  100.0),
+    "ota2.loop_mhz":              ("loop2_mhz",                 0.01,  100.0),
+
     # about three times the fastest that a tail gives, ota1's 3.2 V/us at ff_hot
     "step.slew_v_us":             ("slew1_v_us",                0.001,   10.0),
     "step.slew2_v_us":            ("slew2_v_us",                0.001,   10.0),
+    # tails of 1 to 7 uA, with room for a mis-sized device
     "tail.ota1_ua":               ("tail1_ua",                  0.001,  100.0),
     "tail.ota2_ua":               ("tail2_ua",                  0.001,  100.0),
-    "step.slew_us":               (None,                        0.0,   10.0),
+    # a step lies within the half period, the full scale and the 1.8 V supply
+    "step.slew_us":               (None,                        0.0,    HALF_PERIOD_US),
     "step.step_fs":               (None,                       -2.0,    2.0),
     "step.residual_mv":           (None,                     -900.0,  900.0),
+
+    # terms of a few uV against the 20 uV row, densities of tens of nV/rtHz
     "noise.ota_band_uvrms":       ("flicker_uvrms",             0.0, 1000.0),
     "noise.ota_sampled_white_uvrms": ("white_uvrms",            0.0, 1000.0),
     "noise.ktc_uvrms":            ("ktc_uvrms",                 0.0, 1000.0),
     "noise.white_nv":             (None,                        0.0, 1.0e4),
     "noise.tau_ns":               (None,                        0.0, 1.0e4),
+    "noise.feedback":             (None,                        0.0,    1.0),
+
+    # a tenth of full scale, beyond any offset that these pairs can have
     "comparator.offset_mv":       ("comparator_offset_mv",   -100.0,  100.0),
     "comparator.hysteresis_mv":   ("comparator_hysteresis_mv", -100.0, 100.0),
     "ota1_offset.offset_mv":      ("ota1_offset_mv",         -100.0,  100.0),
-    "caps.cs1_pf":                ("cs1_pf",                    0.01, 100.0),
-    "caps.ci1_pf":                ("ci1_pf",                    0.01, 100.0),
-    "caps.cs2a_pf":               ("cs2a_pf",                   0.01, 100.0),
-    "caps.cs2b_pf":               ("cs2b_pf",                   0.01, 100.0),
-    "caps.ci2_pf":                ("ci2_pf",                    0.01, 100.0),
-    "caps.cp1_pf":                ("cp1_pf",                    0.0,  100.0),
-    "swing.x1_limit_fs":          ("x1_limit_fs",               0.1,    2.0),
-    "swing.x2_limit_fs":          ("x2_limit_fs",               0.1,    2.0),
+
+    # The integrators' capacitors lie between 0.25 and 8 pF a side, so a
+    # reading a decade outside them is a misread. A node reading holds its
+    # integrating capacitor, and what is left of it is never negative.
+    "caps.cs1_pf":                ("cs1_pf",                    0.025,  80.0),
+    "caps.ci1_pf":                ("ci1_pf",                    0.025,  80.0),
+    "caps.cs2a_pf":               ("cs2a_pf",                   0.025,  80.0),
+    "caps.cs2b_pf":               ("cs2b_pf",                   0.025,  80.0),
+    "caps.ci2_pf":                ("ci2_pf",                    0.025,  80.0),
+    "caps.cp1_pf":                ("cp1_pf",                    0.0,    80.0),
+    "loads.x1_pf":                (None,                        0.025,  80.0),
+    "loads.x2_pf":                (None,                        0.025,  80.0),
+    "loads.sum2_pf":              (None,                        0.025,  80.0),
+    "loads.across1_pf":           (None,                        0.0,    80.0),
+    "loads.load1_pf":             ("load1_pf",                  0.0,    80.0),
+    "loads.load2_pf":             ("load2_pf",                  0.0,    80.0),
+    "loads.cp2_pf":               ("cp2_pf",                    0.0,    80.0),
+
+    # p2 lies within clk's low half, less the gaps and the delayed edges
+    "clkgen.phase_us":            ("phase_us",                  0.5 * HALF_PERIOD_US, HALF_PERIOD_US),
+
+    # The outputs can't pass the rails, vcm +/- 0.9 V or 2 FS.
+    "ota1.out_limit_fs":          ("x1_limit_fs",               0.1,    2.0),
+    "ota2.out_limit_fs":          ("x2_limit_fs",               0.1,    2.0),
 }
 
 
@@ -185,9 +220,26 @@ def from_figures(figures):
         value = _number(figures, key, lowest, highest)
         if field:
             values[field] = value
+    unset = [field.name for field in dataclasses.fields(Parameters)
+             if field.type in (float, "float") and field.name not in values]
+    if unset:
+        raise ValueError(f"no block figure sets {', '.join(unset)}")
 
-    if values["cp1_pf"] >= values["ci1_pf"] + values["cs1_pf"]:
-        raise ValueError(f"block figure caps.cp1_pf = {values['cp1_pf']} exceeds Cs1 and Ci1 together")
+    # A parasitic or load as large as its integrating capacitors means the
+    # node reading took in another capacitor.
+    for key, field, limit, names in (
+            ("caps.cp1_pf", "cp1_pf", values["ci1_pf"] + values["cs1_pf"], "Cs1 and Ci1 together"),
+            ("loads.cp2_pf", "cp2_pf", values["ci2_pf"] + values["cs2a_pf"] + values["cs2b_pf"],
+             "Cs2a, Cs2b and Ci2 together"),
+            ("loads.load1_pf", "load1_pf", values["ci1_pf"], "Ci1"),
+            ("loads.load2_pf", "load2_pf", values["ci2_pf"], "Ci2")):
+        if values[field] >= limit:
+            raise ValueError(f"block figure {key} = {values[field]:.4g} exceeds {names} ({limit:.4g} pF)")
+
+    feedback = values["ci1_pf"] / (values["ci1_pf"] + values["cs1_pf"])
+    if abs(figures["noise.feedback"] - feedback) > FEEDBACK_TOLERANCE:
+        raise ValueError(f"block figure noise.feedback = {figures['noise.feedback']:.4g} differs from "
+                         f"Ci1 / (Ci1 + Cs1) = {feedback:.4g} of the capacitor reading")
     params = Parameters(corner=corner.strip(), **values)
 
     for key, slew, bound, tail, load in (
@@ -197,3 +249,8 @@ def from_figures(figures):
             raise ValueError(f"block figure {key} = {slew:.4g} exceeds {SLEW_MARGIN:g} times the {bound:.4g} V/us "
                              f"that {tail} = {figures[tail]:.4g} gives into {load:.4g} pF")
     return params
+
+
+def sources():
+    """The block figure behind each field of Parameters, by field name."""
+    return {field: key for key, (field, _, _) in FIGURES.items() if field}

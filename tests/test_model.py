@@ -240,13 +240,13 @@ def test_missing_or_garbled_figure_fails(key, value):
 
 
 def test_slew_rate_is_held_to_what_the_tail_current_gives():
-    # Into Ci1 = 8 pF in series with Cs1 + Cp = 2.5 pF, beside 0.4 pF, each
-    # output of ota1 sees 2.305 pF; ota2 sees 0.625 pF. The typical tails of
-    # 4.82 and 0.957 uA give 2.09 and 1.53 V/us.
+    # Into Ci1 = 8 pF in series with Cs1 + Cp = 2.5 pF, beside 0.47 pF, each
+    # output of ota1 sees 2.375 pF; ota2 sees 0.633 pF. The typical tails of
+    # 4.82 and 0.957 uA give 2.03 and 1.51 V/us.
     params = parameters.from_figures(typical_figures())
-    assert params.load1_total_pf == pytest.approx(0.4 + 8 * 2.5 / 10.5)
-    assert params.slew1_bound_v_us == pytest.approx(4.8188 / 2.30476, rel=1e-4)
-    assert params.slew2_bound_v_us == pytest.approx(0.95711 / 0.625, rel=1e-4)
+    assert params.load1_total_pf == pytest.approx(0.47 + 8 * 2.5 / 10.5)
+    assert params.slew1_bound_v_us == pytest.approx(4.8188 / 2.37476, rel=1e-4)
+    assert params.slew2_bound_v_us == pytest.approx(0.95711 / (0.27 + 0.57 / 1.57), rel=1e-4)
 
     # ota2's tail ten times short, with the slew rate that it then gives, is taken
     figures = typical_figures() | {"tail.ota2_ua": 0.0957, "step.slew2_v_us": 0.0888}

@@ -11,9 +11,6 @@ import numpy as np
 import figure
 from model import noise, waveform
 
-# feedback factor of the noise bench, output noise to ota1's input
-FEEDBACK = 16 / 20
-
 parser = argparse.ArgumentParser()
 parser.add_argument("run", type=pathlib.Path, help="folder of a noise bench run")
 parser.add_argument("png")
@@ -21,7 +18,7 @@ parser.add_argument("--command", required=True, help="command that made the run"
 args = parser.parse_args()
 
 frequency, (output,) = waveform.read_wrdata(args.run / "output_noise.txt", 1)
-density = FEEDBACK * output
+density = noise.feedback_factor(args.run / "caps.txt") * output
 band = (frequency > noise.BAND[0]) & (frequency <= noise.BAND[1])
 running = [np.sqrt(noise.band_power(frequency, density, noise.BAND[0], top)) for top in frequency[band]]
 

@@ -1,0 +1,113 @@
+# ==============================================================================
+# test_blocks.py : block-run figures that set the loop model's parameters
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import blocks  # noqa: E402
+import swing  # noqa: E402
+
+from model import noise  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Figure lines
+# ------------------------------------------------------------------------------
+
+def test_missing_figure_fails_with_its_name():
+    with pytest.raises(RuntimeError, match="clkgen: no figure phase_us"):
+        blocks.figures_of("gap_ns = 2.81\ndelay_ns = 1.525\n", ["gap_ns", "phase_us"], "clkgen")
+
+
+def test_garbled_figure_fails_with_its_line():
+    with pytest.raises(RuntimeError, match="garbled figure line 'phase_us = 1.9.46'"):
+        blocks.figures_of("phase_us = 1.9.46\n", ["phase_us"], "clkgen")
+    # a figure that ngspice could not compute reads as missing
+    with pytest.raises(RuntimeError, match="no figure x1_pf"):
+        blocks.figures_of("x1_pf = nan\n", ["x1_pf"], "loads")
+
+
+# ------------------------------------------------------------------------------
+# Wires of the top level
+# ------------------------------------------------------------------------------
+
+def test_state_wires_come_from_the_top_level_netlist():
+    # 50 fF on each side of x1, 20 fF on each side of x2, to vss
+    wires = sorted(line.split()[1:] for line in blocks.state_wires().splitlines())
+    assert wires == [["x1n", "0", "5.00000e-14"], ["x1p", "0", "5.00000e-14"],
+                     ["x2n", "0", "2.00000e-14"], ["x2p", "0", "2.00000e-14"]]
+
+
+@pytest.mark.parametrize("text, farads", [("50f", 50e-15), ("0.1p", 0.1e-12), ("2e-14", 2e-14), ("1meg", 1e6)])
+def test_spice_values_take_their_suffix(text, farads):
+    assert blocks.spice_value(text) == pytest.approx(farads)
+
+
+def test_unreadable_spice_value_fails():
+    with pytest.raises(RuntimeError, match="unreadable capacitance 50ff"):
+        blocks.spice_value("50ff")
+
+
+# ------------------------------------------------------------------------------
+# Output range
+# ------------------------------------------------------------------------------
+
+def sweep_text(up_db, down_db=None, step=0.05):
+    lines = []
+    for polarity, sign, gains in (("up", 1, up_db), ("down", -1, down_db or up_db)):
+        lines += [f"swing_{polarity} {sign * step * k:.4f} {10 ** (gain / 20):.6g}" for k, gain in enumerate(gains)]
+    return "\n".join(lines) + "\n"
+
+
+def test_limit_is_where_the_gain_falls_twenty_db():
+    # 70 dB flat to 0.45 V, then 10 dB less every 50 mV: 50 dB is reached at
+    # 0.55 V differential, 0.611 FS
+    gains = [70.0] * 10 + [60.0, 50.0, 40.0, 30.0]
+    assert swing.limit_fs(sweep_text(gains)) == pytest.approx(0.55 / 0.9)
+
+
+def test_limit_takes_the_worse_polarity():
+    # the down sweep falls from 70 to 45 dB between 0.45 and 0.5 V, so it
+    # passes 50 dB at 0.49 V
+    up = [70.0] * 10 + [60.0, 50.0, 40.0, 30.0]
+    down = [70.0] * 10 + [45.0, 40.0, 30.0]
+    assert swing.limit_fs(sweep_text(up, down)) == pytest.approx(0.49 / 0.9)
+
+
+def test_sweep_that_never_drops_or_is_short_fails():
+    with pytest.raises(swing.ReadError, match="stays within 20 dB"):
+        swing.limit_fs(sweep_text([70.0] * 12))
+    with pytest.raises(swing.ReadError, match="the down sweep holds 0 points"):
+        swing.limit_fs(sweep_text([70.0] * 10 + [40.0]).split("swing_down")[0])
+    with pytest.raises(swing.ReadError, match="not a positive number"):
+        swing.limit_fs(sweep_text([70.0] * 10 + [40.0]).replace("swing_up 0.0500 3162.28", "swing_up 0.0500 -1"))
+
+
+def test_drop_point_reads_the_gain_in_decibels():
+    outputs = np.array([0.0, 1.0, 2.0])
+    gains = np.array([1000.0, 1000.0, 10.0])
+    # 40 dB at 2.0 V and 60 dB at 1.0 V: the 20 dB drop lies halfway
+    assert swing.drop_point(outputs, gains) == pytest.approx(1.5)
+
+
+# ------------------------------------------------------------------------------
+# Noise feedback factor
+# ------------------------------------------------------------------------------
+
+def test_feedback_factor_reads_the_capacitors(tmp_path):
+    (tmp_path / "caps.txt").write_text("cs1_pf = 2.00978\nci1_pf = 8.03912\n")
+    assert noise.feedback_factor(tmp_path / "caps.txt") == pytest.approx(0.8, abs=1e-5)
+
+
+@pytest.mark.parametrize("text", ["cs1_pf = 2.00978\n", "cs1_pf = 2.0\nci1_pf = 8,0\n", "cs1_pf = 0\nci1_pf = 8.0\n"])
+def test_missing_or_garbled_capacitor_fails(tmp_path, text):
+    (tmp_path / "caps.txt").write_text(text)
+    with pytest.raises(ValueError, match="caps.txt"):
+        noise.feedback_factor(tmp_path / "caps.txt")
+    with pytest.raises(OSError):
+        noise.feedback_factor(tmp_path / "absent.txt")
