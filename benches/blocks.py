@@ -31,7 +31,10 @@ DECKS = {
     "ota1_offset":   ("benches/ota1_offset.sp", None, ["offset_mv"]),
     "clkgen":        ("benches/clkgen.sp", None, ["phase_us"]),
 }
-LOADS = ("benches/loads.sp", None, ["x1_pf", "x2_pf", "sum2_pf"])
+LOADS = ("benches/loads.sp", None, ["x1_pf", "x2_pf", "sum2_pf", "x1_cm_mv", "x2_cm_mv"])
+# Each output's common mode lies within a few tens of mV of vcm at a true
+# operating point (design review, R19), and far outside this on a false one.
+LOADS_CM_MV = 100.0
 OTA1 = ["gain_db", "out_swing_gain_db", "gbw_mhz", "loop_mhz", "load_sum_p_ff", "out_limit_fs"]
 NOISE = ["ota_band_uvrms", "ota_sampled_white_uvrms", "ktc_uvrms", "white_nv", "tau_ns", "feedback"]
 
@@ -157,7 +160,13 @@ def load_figures(work):
     folder = work / "loads"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "wires.sp").write_text(state_wires())
-    return deck_figures(work, "loads", LOADS)
+    figures = deck_figures(work, "loads", LOADS)
+    for state in ("x1", "x2"):
+        offset = figures.pop(f"loads.{state}_cm_mv")
+        if abs(offset) > LOADS_CM_MV:
+            raise RuntimeError(f"loads: {state} settled {offset:.0f} mV from vcm, a false operating point, "
+                               f"see {folder / 'run.log'}")
+    return figures
 
 
 def across_ci1_pf():

@@ -69,10 +69,18 @@ ix2n      0  x2n           dc 0 ac 0 180
 is2p      0  xint2.sum_p   dc 0 ac 0
 is2n      0  xint2.sum_n   dc 0 ac 0 180
 
-.nodeset v(vcmi)=0.55 v(vbn)=0.6
+* The sensing sources leave the bias free to settle on a false solution with
+* vcmi or vbn below ground, which ff_hot found with these two nodesets alone.
+* The states' nodesets start the outputs at vcm, and the deck prints how far
+* each output's common mode ends from it, so a false solution is refused.
+.nodeset v(vcmi)=0.55 v(vbn)=0.6 v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
 
 .control
 op
+let x1_cm_mv = ((v(x1p) + v(x1n)) / 2 - v(vcm)) * 1e3
+let x2_cm_mv = ((v(x2p) + v(x2n)) / 2 - v(vcm)) * 1e3
+set x1_cm_mv = $&x1_cm_mv
+set x2_cm_mv = $&x2_cm_mv
 
 * each output, summing nodes grounded
 alter ix1p acmag = 1
@@ -102,6 +110,8 @@ ac lin 1 100k 100k
 let sum2_pf = imag(2 / (v(xint2.sum_p) - v(xint2.sum_n))) / (2 * pi * 100e3) * 1e12
 set sum2_pf = $&sum2_pf
 
+echo "x1_cm_mv = $x1_cm_mv"
+echo "x2_cm_mv = $x2_cm_mv"
 echo "x1_pf = $x1_pf"
 echo "x2_pf = $x2_pf"
 echo "sum2_pf = $sum2_pf"

@@ -2,6 +2,7 @@
 # test_model.py : loop model with its errors, SNDR and budget
 # ==============================================================================
 
+import dataclasses
 import json
 import math
 import pathlib
@@ -228,6 +229,25 @@ def test_figures_build_the_parameters():
     ("tail.ota2_ua", None),
     ("comparator.offset_mv", True),
     ("corner", ""),
+    ("clkgen.phase_us", None),
+    ("clkgen.phase_us", 1.9464e-6),
+    ("clkgen.phase_us", 2.5),
+    ("loads.load1_pf", None),
+    ("loads.load1_pf", "0.47 pF"),
+    ("loads.load1_pf", -0.05),
+    ("loads.load1_pf", 8.5),
+    ("loads.load2_pf", None),
+    ("loads.load2_pf", 1.2),
+    ("loads.cp2_pf", None),
+    ("loads.cp2_pf", 1.6),
+    ("ota2.out_swing_gain_db", None),
+    ("ota2.out_swing_gain_db", float("inf")),
+    ("ota1.out_limit_fs", None),
+    ("ota1.out_limit_fs", 2.5),
+    ("ota2.out_limit_fs", float("nan")),
+    ("noise.feedback", None),
+    ("noise.feedback", 0.75),
+    ("vdd", 3.3),
 ])
 def test_missing_or_garbled_figure_fails(key, value):
     figures = typical_figures()
@@ -237,6 +257,22 @@ def test_missing_or_garbled_figure_fails(key, value):
         figures[key] = value
     with pytest.raises(ValueError, match=key.replace(".", r"\.")):
         parameters.from_figures(figures)
+
+
+def test_every_parameter_comes_from_a_block_figure():
+    # the ideal model's design values stand in for nothing that a run gives
+    params = parameters.from_figures(typical_figures())
+    assert params.phase_us == 1.9464 and params.load1_pf == 0.47 and params.load2_pf == 0.27
+    assert params.cp2_pf == 0.07 and params.swing_gain2_db == 65.065
+    assert (params.x1_limit_fs, params.x2_limit_fs) == (1.306, 1.386)
+    floats = [field.name for field in dataclasses.fields(Parameters) if field.type is float]
+    assert sorted(parameters.sources()) == sorted(floats)
+
+
+def test_ota2_gain_falls_over_its_swing():
+    # ota2's 1/A at x2 = SWING_FS is its swing gain, as ota1's is
+    second = loop.Model(parameters.from_figures(typical_figures())).second
+    assert 1 / loop.inverse_gain(second.gain_db, second.swing_gain_db, 0.8 / 0.9) == pytest.approx(10 ** (65.065 / 20))
 
 
 def test_slew_rate_is_held_to_what_the_tail_current_gives():
