@@ -16,9 +16,9 @@ from model.parameters import FULL_SCALE  # noqa: E402
 POINT = re.compile(r"^swing_(up|down) (\S+) (\S+)\s*$", re.M)
 
 # The state clips where the OTA's DC gain has fallen 20 dB below its gain at
-# mid swing, on the worse polarity. The square law of the gain over the swing
-# holds only to vcm +/- 0.4 V, and past a tenth of the mid gain the OTA
-# leaves its linear range within a few hundred mV.
+# mid swing, on the worse polarity. Up to that point the loss of gain is left
+# to the model's square law, and beyond it the gain collapses within about
+# 0.1 V a side.
 DROP_DB = 20.0
 LEAST_POINTS = 8
 
