@@ -18,7 +18,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ["bias", "ota1", "ota2", "cmfb", "tgate", "comparator", "clkgen", "integrator1"]
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!", re.I | re.M)
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!"
+                     r"|transient op (started|finished|failed)", re.I | re.M)
 
 # deck, post script, figures that it must print
 DECKS = {
@@ -110,15 +111,34 @@ def run(command, folder, log):
     return text
 
 
+def check_log(text, where):
+    """Refuse an ngspice log that reports a failure.
+
+    Where gmin and source stepping fail, ngspice takes the end of a short
+    transient as its operating point and carries on with a note and exit code
+    0. That state need not be a DC solution (a latch is left metastable), so
+    the fallback is refused as a failure.
+    """
+    failure = FAILURE.search(text)
+    if failure:
+        start = text.rfind("\n", 0, failure.start()) + 1
+        end = text.find("\n", failure.end())
+        raise RuntimeError(f"{where}: '{text[start:end if end >= 0 else None].strip()}'")
+
+
+def spice(folder, where):
+    """ngspice on run.sp in `folder`, its log checked."""
+    text = run(["ngspice", "-b", "run.sp"], folder, "run.log")
+    check_log(text, f"{where}, see {folder / 'run.log'}")
+    return text
+
+
 def deck_figures(work, name, entry=None):
     deck, post, wanted = entry or DECKS[name]
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text(deck))
-    text = run(["ngspice", "-b", "run.sp"], folder, "run.log")
-    failure = FAILURE.search(text)
-    if failure:
-        raise RuntimeError(f"{name}: '{failure.group(0).strip()}' in {folder / 'run.log'}")
+    text = spice(folder, name)
     if post:
         text += run([sys.executable, str(ROOT / post)], folder, "post.log")
     return {f"{name}.{key}": value for key, value in figures_of(text, wanted, name).items()}

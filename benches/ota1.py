@@ -59,6 +59,10 @@ def main():
     if result.returncode != 0 or not figures:
         raise SystemExit(f"ngspice failed, see {work}/run.log")
     try:
+        blocks.check_log(result.stdout + result.stderr, f"ota1, see {work}/run.log")
+    except RuntimeError as error:
+        raise SystemExit(str(error))
+    try:
         limit = swing.limit_fs(result.stdout)
     except swing.ReadError as error:
         raise SystemExit(f"ota1 output range: {error}, see {work}/run.log")

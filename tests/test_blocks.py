@@ -8,7 +8,9 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import swing  # noqa: E402
 
@@ -30,6 +32,42 @@ def test_garbled_figure_fails_with_its_line():
     # a figure that ngspice could not compute reads as missing
     with pytest.raises(RuntimeError, match="no figure x1_pf"):
         blocks.figures_of("x1_pf = nan\n", ["x1_pf"], "loads")
+
+
+# ------------------------------------------------------------------------------
+# ngspice logs
+# ------------------------------------------------------------------------------
+
+def test_operating_point_that_fell_back_to_a_transient_one_fails():
+    # ngspice-45 on a node with no DC path: every stepping fails, and the
+    # transient op "finishes successfully" with exit code 0 and v(1) = 10 kV
+    text = (CASES / "ngspice_op_fallback.log").read_text()
+    with pytest.raises(RuntimeError, match="loads: 'Note: Transient op started'"):
+        blocks.check_log(text, "loads")
+
+
+def test_operating_point_found_by_gmin_stepping_passes():
+    # the loads deck at ss_cold, whose operating point true gmin stepping finds
+    blocks.check_log((CASES / "ngspice_op_gmin.log").read_text(), "loads")
+
+
+@pytest.mark.parametrize("line", [
+    "Note: Transient op finished successfully",
+    "Error: Transient op failed, timestep too small",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 1.25e-20: trouble with node xint1.sum_p",
+    "noise simulation(s) aborted",
+    "Error: no such vector onoise_spectrum",
+])
+def test_failure_lines_fail(line):
+    with pytest.raises(RuntimeError, match="noise"):
+        blocks.check_log(f"Circuit: * noise\n{line}\nx1_cm_mv = -31.0\n", "noise")
+
+
+def test_deck_run_refuses_a_fallen_back_operating_point(tmp_path, monkeypatch):
+    text = (CASES / "ngspice_op_fallback.log").read_text()
+    monkeypatch.setattr(blocks, "run", lambda command, folder, log: text + "x1_pf = 8.9\n")
+    with pytest.raises(RuntimeError, match="Transient op started"):
+        blocks.spice(tmp_path, "loads")
 
 
 # ------------------------------------------------------------------------------
