@@ -32,10 +32,10 @@ DECKS = {
     "ota1_offset":   ("benches/ota1_offset.sp", None, ["offset_mv"]),
     "clkgen":        ("benches/clkgen.sp", None, ["phase_us"]),
 }
-LOADS = ("benches/loads.sp", None, ["x1_pf", "x2_pf", "sum2_pf", "x1_cm_mv", "x2_cm_mv"])
+LOADS = ("benches/loads.sp", None, ["x1_pf", "x2_pf", "sum1_pf", "sum2_pf", "x1_cm_mv", "x2_cm_mv"])
 # Each output's common mode lies within a few tens of mV of vcm at a true
 # operating point (design review, R19), and far outside this on a false one.
-LOADS_CM_MV = 100.0
+COMMON_MODE_MV = 100.0
 OTA1 = ["gain_db", "out_swing_gain_db", "gbw_mhz", "loop_mhz", "load_sum_p_ff", "out_limit_fs"]
 NOISE = ["ota_band_uvrms", "ota_sampled_white_uvrms", "ktc_uvrms", "white_nv", "tau_ns", "feedback"]
 
@@ -50,20 +50,23 @@ RUNS = {
     "ota1_offset":   "benches/ota1_offset.sp",
     "clkgen":        "benches/clkgen.sp",
     "loads":         "benches/loads.sp",
-    "caps":          "MIM capacitors of the netlist",
+    "caps":          "MIM capacitors of the netlist and the wiring across their plates",
     "temp_c":        "corner",
     "vdd":           "corner",
 }
 DERIVED = {
-    "caps.cp1_pf":       "Ci1 / beta - Ci1 - Cs1, beta = ota1.loop_mhz / ota1.gbw_mhz",
-    "loads.load1_pf":    "loads.x1_pf - caps.ci1_pf - loads.across1_pf",
+    "loads.load1_pf":    "loads.x1_pf - caps.ci1_pf",
     "loads.load2_pf":    "loads.x2_pf - caps.ci2_pf",
+    "loads.cp1_pf":      "loads.sum1_pf - caps.ci1_pf - caps.cs1_pf",
     "loads.cp2_pf":      "loads.sum2_pf - caps.ci2_pf - caps.cs2a_pf - caps.cs2b_pf",
 }
 
-# capacitors of the two integrators, by the nets that they join
-INTEGRATOR1_CAPS = {"cs1": ("top_p", "bot_p"), "ci1": ("sum_p", "outp")}
-INTEGRATOR2_CAPS = {"cs2a": ("top_p", "bota_p"), "cs2b": ("top_p", "botb_p"), "ci2": ("sum_p", "outp")}
+# capacitors of the two integrators, by the nets that they join on each side
+INTEGRATOR1_CAPS = {"cs1": (("top_p", "bot_p"), ("top_n", "bot_n")),
+                    "ci1": (("sum_p", "outp"), ("sum_n", "outn"))}
+INTEGRATOR2_CAPS = {"cs2a": (("top_p", "bota_p"), ("top_n", "bota_n")),
+                    "cs2b": (("top_p", "botb_p"), ("top_n", "botb_n")),
+                    "ci2": (("sum_p", "outp"), ("sum_n", "outn"))}
 CAP_LINE = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$", re.I)
 
 # top-level nets of the two states, with the wire loads of the top level
@@ -183,18 +186,31 @@ def load_figures(work):
     figures = deck_figures(work, "loads", LOADS)
     for state in ("x1", "x2"):
         offset = figures.pop(f"loads.{state}_cm_mv")
-        if abs(offset) > LOADS_CM_MV:
+        if abs(offset) > COMMON_MODE_MV:
             raise RuntimeError(f"loads: {state} settled {offset:.0f} mV from vcm, a false operating point, "
                                f"see {folder / 'run.log'}")
     return figures
 
 
-def across_ci1_pf():
-    """Extracted capacitance between the plates of Ci1 beside its MIM devices, mean of both sides (pF)."""
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    pairs = extracted_loads.capacitors(netlist, "integrator1")
-    sides = [pairs.get(("outp", "sum_p"), 0.0), pairs.get(("outn", "sum_n"), 0.0)]
-    return sum(sides) / len(sides) * 1e12
+def plate_coupling(text, subckts, sides):
+    """Plain capacitance between one capacitor's plates in `subckts`, mean of its sides (pF)."""
+    lines = []
+    for subckt in subckts:
+        try:
+            lines += extracted_loads.subckt_lines(text, subckt)
+        except ValueError as error:
+            raise RuntimeError(str(error)) from None
+    totals = dict.fromkeys(sides, 0.0)
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0] not in "cC":
+            continue
+        if len(fields) != 4:
+            raise RuntimeError(f"{subckts[0]}: unreadable capacitor line: {line}")
+        for side in sides:
+            if {fields[1], fields[2]} == set(side):
+                totals[side] += spice_value(fields[3])
+    return sum(totals.values()) / len(totals) * 1e12
 
 
 def capacitor_lines(text, subckt, nets):
@@ -217,12 +233,23 @@ def capacitor_lines(text, subckt, nets):
 
 
 def capacitor_figures(work, second=True):
-    """Each integrator capacitor at this corner, from a 1 kHz admittance."""
+    """Each integrator capacitor at this corner, per side.
+
+    The MIM devices are read from a 1 kHz admittance. The extraction also
+    holds wiring between the plates of each capacitor (0.38 pF beside Ci1),
+    which integrates as the MIM devices do, so it is added to the capacitor
+    and printed as its across figure.
+    """
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    groups = capacitor_lines(netlist, "integrator1", INTEGRATOR1_CAPS)
+    groups = capacitor_lines(netlist, "integrator1", {name: sides[0] for name, sides in INTEGRATOR1_CAPS.items()})
+    across = {name: plate_coupling(netlist, ["integrator1"], sides) for name, sides in INTEGRATOR1_CAPS.items()}
     if second:
         network = (ROOT / "spice/integrator2_network.sp").read_text()
-        groups |= capacitor_lines(network, "integrator2_network", INTEGRATOR2_CAPS)
+        wires = (ROOT / "spice/integrator2.sp").read_text()
+        groups |= capacitor_lines(network, "integrator2_network",
+                                  {name: sides[0] for name, sides in INTEGRATOR2_CAPS.items()})
+        across |= {name: plate_coupling(network + wires, ["integrator2_network", "integrator2"], sides)
+                   for name, sides in INTEGRATOR2_CAPS.items()}
 
     folder = work / "caps"
     folder.mkdir(parents=True, exist_ok=True)
@@ -236,8 +263,14 @@ def capacitor_figures(work, second=True):
         lines.append(f'echo "{name}_pf = $&{name}_pf"')
     lines += [".endc", ".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    text = run(["ngspice", "-b", "run.sp"], folder, "run.log")
-    return {f"caps.{key}": value for key, value in figures_of(text, [f"{name}_pf" for name in groups], "caps").items()}
+    text = spice(folder, "caps")
+
+    figures = {}
+    for key, value in figures_of(text, [f"{name}_pf" for name in groups], "caps").items():
+        name = key.removesuffix("_pf")
+        figures[f"caps.{name}_pf"] = value + across[name]
+        figures[f"caps.{name}_across_pf"] = across[name]
+    return figures
 
 
 def block_figures(work, workers=3):
@@ -251,22 +284,26 @@ def block_figures(work, workers=3):
         for result in pool.map(lambda job: job(), jobs):
             figures |= result
 
-    # ota1's input capacitance from its loop: beta = loop / gbw = Ci1 / (Ci1 + Cs1 + Cp)
-    beta = figures["ota1.loop_mhz"] / figures["ota1.gbw_mhz"]
-    figures["caps.cp1_pf"] = max(figures["caps.ci1_pf"] / beta - figures["caps.ci1_pf"] - figures["caps.cs1_pf"], 0.0)
-
-    # Loads beyond each integrating capacitor, and integrator2's summing-node
-    # parasitic, from the node readings of loads.sp. Counted: every device,
-    # junction, wire and MIM capacitor on the node at its phase-2 operating
-    # point (the OTA's own output, cmfb's sense capacitor, the off switches,
-    # the comparator's inputs on x2, the top level's wires). Not counted: Ci
-    # itself with the extracted coupling across its plates, which widens Ci1
-    # and loads nothing, and on the summing node Ci2, Cs2a and Cs2b.
-    figures["loads.across1_pf"] = across_ci1_pf()
-    figures["loads.load1_pf"] = figures["loads.x1_pf"] - figures["caps.ci1_pf"] - figures["loads.across1_pf"]
+    # Loads beyond each integrating capacitor and the summing-node parasitics,
+    # from the node readings of loads.sp less the whole capacitors. Counted:
+    # every device, junction, wire and MIM capacitor on the node at its
+    # phase-2 operating point (the OTA's own output or input, cmfb's sense
+    # capacitor, the off switches, the comparator's inputs on x2, the top
+    # level's wires).
+    figures["loads.load1_pf"] = figures["loads.x1_pf"] - figures["caps.ci1_pf"]
     figures["loads.load2_pf"] = figures["loads.x2_pf"] - figures["caps.ci2_pf"]
+    figures["loads.cp1_pf"] = figures["loads.sum1_pf"] - figures["caps.ci1_pf"] - figures["caps.cs1_pf"]
     figures["loads.cp2_pf"] = (figures["loads.sum2_pf"] - figures["caps.ci2_pf"]
                                - figures["caps.cs2a_pf"] - figures["caps.cs2b_pf"])
+
+    # Cp1 again from ota1's loop, beta = loop / gbw = Ci1 / (Ci1 + Cs1 + Cp1),
+    # printed beside the node reading and not used. It reads high, because the
+    # loop bench takes the open-loop gain with its injection source between
+    # ota1's gates and the summing node. The gates' own 0.2 to 0.3 pF then
+    # hang outside the node that Ci1 drives, Ci1 loads the output less than
+    # in the loop, and gbw_mhz reads high.
+    beta = figures["ota1.loop_mhz"] / figures["ota1.gbw_mhz"]
+    figures["ota1.cp1_loop_pf"] = figures["caps.ci1_pf"] / beta - figures["caps.ci1_pf"] - figures["caps.cs1_pf"]
     figures["corner"] = os.environ["SIGNOFF_CORNER"]
     figures["temp_c"] = float(os.environ["SIGNOFF_TEMP"])
     figures["vdd"] = float(os.environ["SIGNOFF_VDD"])

@@ -59,6 +59,8 @@ cg1p      xint1.sum_p   0   1
 cg1n      xint1.sum_n   0   1
 cg2p      xint2.sum_p   0   1
 cg2n      xint2.sum_n   0   1
+cgx1p     x1p           0   1e-18
+cgx1n     x1n           0   1e-18
 cgx2p     x2p           0   1e-18
 cgx2n     x2n           0   1e-18
 
@@ -66,6 +68,8 @@ ix1p      0  x1p           dc 0 ac 0
 ix1n      0  x1n           dc 0 ac 0 180
 ix2p      0  x2p           dc 0 ac 0
 ix2n      0  x2n           dc 0 ac 0 180
+is1p      0  xint1.sum_p   dc 0 ac 0
+is1n      0  xint1.sum_n   dc 0 ac 0 180
 is2p      0  xint2.sum_p   dc 0 ac 0
 is2n      0  xint2.sum_n   dc 0 ac 0 180
 
@@ -109,11 +113,27 @@ alter is2n acmag = 1
 ac lin 1 100k 100k
 let sum2_pf = imag(2 / (v(xint2.sum_p) - v(xint2.sum_n))) / (2 * pi * 100e3) * 1e12
 set sum2_pf = $&sum2_pf
+alter is2p acmag = 0
+alter is2n acmag = 0
+alter cg2p = 1
+alter cg2n = 1
+
+* summing node of integrator1, its outputs grounded
+alter cg1p = 1e-18
+alter cg1n = 1e-18
+alter cgx1p = 1
+alter cgx1n = 1
+alter is1p acmag = 1
+alter is1n acmag = 1
+ac lin 1 100k 100k
+let sum1_pf = imag(2 / (v(xint1.sum_p) - v(xint1.sum_n))) / (2 * pi * 100e3) * 1e12
+set sum1_pf = $&sum1_pf
 
 echo "x1_cm_mv = $x1_cm_mv"
 echo "x2_cm_mv = $x2_cm_mv"
 echo "x1_pf = $x1_pf"
 echo "x2_pf = $x2_pf"
+echo "sum1_pf = $sum1_pf"
 echo "sum2_pf = $sum2_pf"
 .endc
 .end

@@ -176,13 +176,18 @@ FIGURES = {
     "caps.cs2a_pf":               ("cs2a_pf",                   0.025,  80.0),
     "caps.cs2b_pf":               ("cs2b_pf",                   0.025,  80.0),
     "caps.ci2_pf":                ("ci2_pf",                    0.025,  80.0),
-    "caps.cp1_pf":                ("cp1_pf",                    0.0,    80.0),
+    "caps.cs1_across_pf":         (None,                        0.0,    80.0),
+    "caps.ci1_across_pf":         (None,                        0.0,    80.0),
+    "caps.cs2a_across_pf":        (None,                        0.0,    80.0),
+    "caps.cs2b_across_pf":        (None,                        0.0,    80.0),
+    "caps.ci2_across_pf":         (None,                        0.0,    80.0),
     "loads.x1_pf":                (None,                        0.025,  80.0),
     "loads.x2_pf":                (None,                        0.025,  80.0),
+    "loads.sum1_pf":              (None,                        0.025,  80.0),
     "loads.sum2_pf":              (None,                        0.025,  80.0),
-    "loads.across1_pf":           (None,                        0.0,    80.0),
     "loads.load1_pf":             ("load1_pf",                  0.0,    80.0),
     "loads.load2_pf":             ("load2_pf",                  0.0,    80.0),
+    "loads.cp1_pf":               ("cp1_pf",                    0.0,    80.0),
     "loads.cp2_pf":               ("cp2_pf",                    0.0,    80.0),
 
     # p2 lies within clk's low half, less the gaps and the delayed edges
@@ -228,7 +233,7 @@ def from_figures(figures):
     # A parasitic or load as large as its integrating capacitors means the
     # node reading took in another capacitor.
     for key, field, limit, names in (
-            ("caps.cp1_pf", "cp1_pf", values["ci1_pf"] + values["cs1_pf"], "Cs1 and Ci1 together"),
+            ("loads.cp1_pf", "cp1_pf", values["ci1_pf"] + values["cs1_pf"], "Cs1 and Ci1 together"),
             ("loads.cp2_pf", "cp2_pf", values["ci2_pf"] + values["cs2a_pf"] + values["cs2b_pf"],
              "Cs2a, Cs2b and Ci2 together"),
             ("loads.load1_pf", "load1_pf", values["ci1_pf"], "Ci1"),

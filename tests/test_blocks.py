@@ -71,6 +71,40 @@ def test_deck_run_refuses_a_fallen_back_operating_point(tmp_path, monkeypatch):
 
 
 # ------------------------------------------------------------------------------
+# Wiring across the capacitors
+# ------------------------------------------------------------------------------
+
+def test_plate_coupling_is_the_mean_of_both_sides():
+    # 300 + 80 fF between outp and sum_p, none between outn and sum_n
+    case = (CASES / "extracted_integrator.spice").read_text()
+    sides = (("sum_p", "outp"), ("sum_n", "outn"))
+    assert blocks.plate_coupling(case, ["integrator"], sides) == pytest.approx(0.19)
+    assert blocks.plate_coupling(case, ["integrator"], (("outp", "sum_p"),)) == pytest.approx(0.38)
+    # outp to outn lies across no capacitor of integrator, only in amp
+    assert blocks.plate_coupling(case, ["amp"], (("outp", "outn"),)) == pytest.approx(0.005)
+
+
+def test_integrator2_schematic_holds_no_wiring_across_its_capacitors():
+    # its estimated wire loads all go to vss
+    text = (ROOT / "spice/integrator2_network.sp").read_text() + (ROOT / "spice/integrator2.sp").read_text()
+    for sides in blocks.INTEGRATOR2_CAPS.values():
+        assert blocks.plate_coupling(text, ["integrator2_network", "integrator2"], sides) == 0.0
+    assert blocks.plate_coupling(text, ["integrator2"], (("sum_p", "vss"),)) == pytest.approx(0.03)
+
+
+def test_missing_subcircuit_or_garbled_coupling_fails():
+    case = (CASES / "extracted_integrator.spice").read_text()
+    with pytest.raises(RuntimeError, match="no .subckt integrator1"):
+        blocks.plate_coupling(case, ["integrator1"], (("sum_p", "outp"),))
+    with pytest.raises(RuntimeError, match="unreadable capacitance"):
+        blocks.plate_coupling(case.replace("Cw2 outp sum_p 3e-13", "Cw2 outp sum_p 0.3pp"), ["integrator"],
+                              (("sum_p", "outp"),))
+    with pytest.raises(RuntimeError, match="unreadable capacitor line"):
+        blocks.plate_coupling(case.replace("Cw2 outp sum_p 3e-13", "Cw2 outp sum_p 3e-13 m=2"), ["integrator"],
+                              (("sum_p", "outp"),))
+
+
+# ------------------------------------------------------------------------------
 # Wires of the top level
 # ------------------------------------------------------------------------------
 
