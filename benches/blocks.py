@@ -185,11 +185,14 @@ def load_figures(work):
     (folder / "wires.sp").write_text(state_wires())
     figures = deck_figures(work, "loads", LOADS)
     for state in ("x1", "x2"):
-        offset = figures.pop(f"loads.{state}_cm_mv")
-        if abs(offset) > COMMON_MODE_MV:
-            raise RuntimeError(f"loads: {state} settled {offset:.0f} mV from vcm, a false operating point, "
-                               f"see {folder / 'run.log'}")
+        check_common_mode(figures.pop(f"loads.{state}_cm_mv"), f"loads: {state}", folder / "run.log")
     return figures
+
+
+def check_common_mode(offset_mv, where, log):
+    """Refuse an operating point whose output common mode ended far from vcm."""
+    if not abs(offset_mv) <= COMMON_MODE_MV:
+        raise RuntimeError(f"{where} settled {offset_mv:.0f} mV from vcm, a false operating point, see {log}")
 
 
 def plate_coupling(text, subckts, sides):

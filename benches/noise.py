@@ -14,16 +14,21 @@ import blocks  # noqa: E402
 
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    caps = blocks.capacitor_figures(work, second=False)
-    (work / "caps.txt").write_text("".join(f"{key.split('.', 1)[1]} = {value:.6g}\n" for key, value in caps.items()))
+    try:
+        caps = blocks.capacitor_figures(work, second=False)
+        (work / "caps.txt").write_text("".join(f"{key.split('.', 1)[1]} = {value:.6g}\n"
+                                               for key, value in caps.items()))
 
-    (work / "run.sp").write_text(blocks.deck_text("benches/noise.sp"))
-    text = blocks.run(["ngspice", "-b", "run.sp"], work, "run.log")
-    failure = blocks.FAILURE.search(text)
-    if failure:
-        raise SystemExit(f"noise: '{failure.group(0).strip()}' in {work / 'run.log'}")
-    text += blocks.run([sys.executable, str(ROOT / "benches/noise_post.py")], work, "post.log")
+        (work / "run.sp").write_text(blocks.deck_text("benches/noise.sp"))
+        text = blocks.spice(work, "noise")
+        offset = blocks.figures_of(text, ["x1_cm_mv"], "noise")["x1_cm_mv"]
+        blocks.check_common_mode(offset, "noise: x1", work / "run.log")
+        text += blocks.run([sys.executable, str(ROOT / "benches/noise_post.py")], work, "post.log")
+    except RuntimeError as error:
+        raise SystemExit(str(error))
 
+    for key, value in caps.items():
+        print(f"{key.split('.', 1)[1]} = {value:.6g}")
     for line in text.splitlines():
         if blocks.FIGURE.match(line):
             print(line.strip())

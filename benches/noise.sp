@@ -35,38 +35,27 @@ lsum_n    dsum_n   xint1.sum_n   1e12
 bcmc      dcmc     0        v = (v(x1p) + v(x1n))/2 - v(vcm) + v(vbn)
 lcmc      dcmc     xint1.cmc     1e12
 
-* ------------------------------------------------------------------------------
-* Cs1 of this corner, measured on a copy of its four units
-* ------------------------------------------------------------------------------
-vcs_src   cs_top   0        dc 0 ac 1
-xcs1      cs_top   0        sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
-xcs2      cs_top   0        sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
-xcs3      cs_top   0        sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
-xcs4      cs_top   0        sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 mf=1
-
 * The sensing sources tie the summing nodes to vcmi and cmc to vbn, so .op can
 * settle on a false solution with vcmi or vbn below ground. The nodesets
-* start both near their values.
-.nodeset v(vcmi)=0.55 v(vbn)=0.6
+* start the bias and the outputs near their values, and the deck prints how
+* far the outputs' common mode ends from vcm, so a false solution is refused.
+.nodeset v(vcmi)=0.55 v(vbn)=0.6 v(x1p)=0.9 v(x1n)=0.9
 
 .control
 op
+let x1_cm_mv = ((v(x1p) + v(x1n)) / 2 - v(vcm)) * 1e3
+echo "x1_cm_mv = $&x1_cm_mv"
 
-ac dec 10 1k 10k
-let cs_current = i(vcs_src)
-let cs1 = abs(cs_current[0]) / (2 * pi * real(frequency[0]))
-
-echo "cs1_f $&cs1" > params.txt
-let cs1_pf = cs1 * 1e12
-echo "cs1_pf = $&cs1_pf"
+* the input source only names the gain to which .noise refers its input noise
+alter vinp_src acmag = 1
 
 * output noise, referred later to ota1's input by the feedback factor
-noise v(x1p, x1n) vcs_src dec 20 0.5 100meg
+noise v(x1p, x1n) vinp_src dec 20 0.5 100meg
 setplot noise1
 wrdata output_noise.txt onoise_spectrum
 
 * vcmi's own noise, which reaches x1 in common mode
-noise v(vcmi) vcs_src dec 20 0.5 100meg
+noise v(vcmi) vinp_src dec 20 0.5 100meg
 setplot noise3
 wrdata vcmi_noise.txt onoise_spectrum
 .endc

@@ -14,9 +14,8 @@ from model import noise, waveform  # noqa: E402
 
 work = pathlib.Path(os.environ["SIGNOFF_DIR"])
 feedback = noise.feedback_factor(work / "caps.txt")
+cs1 = noise.capacitor_reading(work / "caps.txt")[0] * 1e-12
 freq, (output_density,) = waveform.read_wrdata(work / "output_noise.txt", 1)
-params = dict(line.split() for line in (work / "params.txt").read_text().splitlines() if line.strip())
-cs1 = float(params["cs1_f"])
 
 density = feedback * output_density
 white_density, tau = noise.white_and_tau(freq, density)

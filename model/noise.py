@@ -92,20 +92,26 @@ def white_and_tau(freq, density, band=(100e3, 300e3)):
     return white, 1 / (2 * np.pi * pole)
 
 
-def feedback_factor(path):
-    """Ci1 / (Ci1 + Cs1) from the capacitor reading in `path`, one 'name = pF' a line.
-
-    Leaving out ota1's input capacitance makes it a little high, so the input
-    noise referred through it errs high.
-    """
+def capacitor_reading(path):
+    """Cs1 and Ci1 (pF) from the capacitor reading in `path`, one 'name = pF' a line."""
     values = {}
     for line in pathlib.Path(path).read_text().splitlines():
         name, _, value = line.partition(" = ")
         values[name.strip()] = value
     try:
-        ci1, cs1 = float(values["ci1_pf"]), float(values["cs1_pf"])
+        cs1, ci1 = float(values["cs1_pf"]), float(values["ci1_pf"])
     except (KeyError, ValueError):
         raise ValueError(f"{path}: no readable ci1_pf and cs1_pf") from None
     if not (ci1 > 0 and cs1 > 0):
         raise ValueError(f"{path}: Ci1 = {ci1} and Cs1 = {cs1} pF must both be positive")
+    return cs1, ci1
+
+
+def feedback_factor(path):
+    """Ci1 / (Ci1 + Cs1) from the capacitor reading in `path`.
+
+    Leaving out ota1's input capacitance makes it a little high, so the input
+    noise referred through it errs high.
+    """
+    cs1, ci1 = capacitor_reading(path)
     return ci1 / (ci1 + cs1)

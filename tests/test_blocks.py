@@ -70,6 +70,17 @@ def test_deck_run_refuses_a_fallen_back_operating_point(tmp_path, monkeypatch):
         blocks.spice(tmp_path, "loads")
 
 
+@pytest.mark.parametrize("offset", [-31.0, 99.9, -100.0])
+def test_output_common_mode_near_vcm_passes(offset):
+    blocks.check_common_mode(offset, "noise: x1", "run.log")
+
+
+@pytest.mark.parametrize("offset", [-100.1, 412.0, -860.0, float("nan")])
+def test_output_common_mode_far_from_vcm_fails(offset):
+    with pytest.raises(RuntimeError, match="noise: x1 settled .* mV from vcm, a false operating point"):
+        blocks.check_common_mode(offset, "noise: x1", "run.log")
+
+
 # ------------------------------------------------------------------------------
 # Wiring across the capacitors
 # ------------------------------------------------------------------------------
@@ -174,6 +185,11 @@ def test_drop_point_reads_the_gain_in_decibels():
 def test_feedback_factor_reads_the_capacitors(tmp_path):
     (tmp_path / "caps.txt").write_text("cs1_pf = 2.00978\nci1_pf = 8.03912\n")
     assert noise.feedback_factor(tmp_path / "caps.txt") == pytest.approx(0.8, abs=1e-5)
+
+
+def test_ktc_takes_cs1_from_the_capacitor_reading(tmp_path):
+    (tmp_path / "caps.txt").write_text("cs1_pf = 2.10966\ncs1_across_pf = 0.099884\nci1_pf = 8.42056\n")
+    assert noise.capacitor_reading(tmp_path / "caps.txt") == (2.10966, 8.42056)
 
 
 @pytest.mark.parametrize("text", ["cs1_pf = 2.00978\n", "cs1_pf = 2.0\nci1_pf = 8,0\n", "cs1_pf = 0\nci1_pf = 8.0\n"])
