@@ -2,6 +2,7 @@
 # test_model.py : loop model with its errors, SNDR and budget
 # ==============================================================================
 
+import dataclasses
 import json
 import math
 import pathlib
@@ -218,13 +219,37 @@ def test_figures_build_the_parameters():
     ("ota1.gain_db", "76 dB"),
     ("noise.ktc_uvrms", float("nan")),
     ("caps.ci1_pf", -8.0),
-    ("caps.cp1_pf", 20.0),
+    ("caps.ci1_across_pf", None),
+    ("caps.cs1_across_pf", -0.1),
+    ("loads.cp1_pf", None),
+    ("loads.cp1_pf", 20.0),
+    ("loads.cp1_pf", 10.2),
+    ("loads.sum1_pf", None),
     ("step.slew_v_us", 0.0),
     ("step.slew2_v_us", 96.35),
     ("step.steady_residual_mv", None),
     ("tail.ota2_ua", None),
     ("comparator.offset_mv", True),
     ("corner", ""),
+    ("clkgen.phase_us", None),
+    ("clkgen.phase_us", 1.9464e-6),
+    ("clkgen.phase_us", 2.5),
+    ("loads.load1_pf", None),
+    ("loads.load1_pf", "0.47 pF"),
+    ("loads.load1_pf", -0.05),
+    ("loads.load1_pf", 8.5),
+    ("loads.load2_pf", None),
+    ("loads.load2_pf", 1.2),
+    ("loads.cp2_pf", None),
+    ("loads.cp2_pf", 1.6),
+    ("ota2.out_swing_gain_db", None),
+    ("ota2.out_swing_gain_db", float("inf")),
+    ("ota1.out_limit_fs", None),
+    ("ota1.out_limit_fs", 2.5),
+    ("ota2.out_limit_fs", float("nan")),
+    ("noise.feedback", None),
+    ("noise.feedback", 0.75),
+    ("vdd", 3.3),
 ])
 def test_missing_or_garbled_figure_fails(key, value):
     figures = typical_figures()
@@ -236,14 +261,30 @@ def test_missing_or_garbled_figure_fails(key, value):
         parameters.from_figures(figures)
 
 
-def test_slew_rate_is_held_to_what_the_tail_current_gives():
-    # Into Ci1 = 8 pF in series with Cs1 + Cp = 2.5 pF, beside 0.4 pF, each
-    # output of ota1 sees 2.305 pF; ota2 sees 0.625 pF. The typical tails of
-    # 4.82 and 0.957 uA give 2.09 and 1.53 V/us.
+def test_every_parameter_comes_from_a_block_figure():
+    # the ideal model's design values stand in for nothing that a run gives
     params = parameters.from_figures(typical_figures())
-    assert params.load1_total_pf == pytest.approx(0.4 + 8 * 2.5 / 10.5)
-    assert params.slew1_bound_v_us == pytest.approx(4.8188 / 2.30476, rel=1e-4)
-    assert params.slew2_bound_v_us == pytest.approx(0.95711 / 0.625, rel=1e-4)
+    assert params.phase_us == 1.9464 and params.load1_pf == 0.47 and params.load2_pf == 0.27
+    assert params.cp2_pf == 0.07 and params.swing_gain2_db == 65.065
+    assert (params.x1_limit_fs, params.x2_limit_fs) == (1.306, 1.386)
+    floats = [field.name for field in dataclasses.fields(Parameters) if field.type is float]
+    assert sorted(parameters.sources()) == sorted(floats)
+
+
+def test_ota2_gain_falls_over_its_swing():
+    # ota2's 1/A at x2 = SWING_FS is its swing gain, as ota1's is
+    second = loop.Model(parameters.from_figures(typical_figures())).second
+    assert 1 / loop.inverse_gain(second.gain_db, second.swing_gain_db, 0.8 / 0.9) == pytest.approx(10 ** (65.065 / 20))
+
+
+def test_slew_rate_is_held_to_what_the_tail_current_gives():
+    # Into Ci1 = 8 pF in series with Cs1 + Cp = 2.5 pF, beside 0.47 pF, each
+    # output of ota1 sees 2.375 pF; ota2 sees 0.633 pF. The typical tails of
+    # 4.82 and 0.957 uA give 2.03 and 1.51 V/us.
+    params = parameters.from_figures(typical_figures())
+    assert params.load1_total_pf == pytest.approx(0.47 + 8 * 2.5 / 10.5)
+    assert params.slew1_bound_v_us == pytest.approx(4.8188 / 2.37476, rel=1e-4)
+    assert params.slew2_bound_v_us == pytest.approx(0.95711 / (0.27 + 0.57 / 1.57), rel=1e-4)
 
     # ota2's tail ten times short, with the slew rate that it then gives, is taken
     figures = typical_figures() | {"tail.ota2_ua": 0.0957, "step.slew2_v_us": 0.0888}
