@@ -502,3 +502,33 @@ voltages 0.208 mV and ideal switches 0.130 mV. Fix: the bench takes the same
 step again in cycle 8, after six cycles at u = +1 FS, and the law is held to
 that step (0.166 mV against 0.140 mV at ss_cold). The first step and its
 sign-off row are unchanged.
+
+2.22 Capacitances of the first integrator in the model
+------------------------------------------------------
+
+The capacitor reading counted the MIM devices only, and left out the
+0.38 pF of extracted wiring between Ci1's plates (0.10 pF beside Cs1), so
+Ci1 read 4.7% low. Cp1, taken as Ci1/beta - Ci1 - Cs1 from the ratio of
+ota1's loop and open-loop unity-gain frequencies, read 0.60, 0.48 and
+0.77 pF at tt, ss_cold and ff_hot against 0.37, 0.34 and 0.42 pF from a
+reading of the summing node. In the open-loop run the injection source sits
+between ota1's gates and the summing node, so the gates' 0.21 to 0.29 pF a
+side fall outside the node that Ci1 drives, and the open-loop unity-gain
+frequency reads high. A one-stage estimate accounts for most of the gap, not
+all of it. Fix: each capacitor carries the wiring across its plates, and
+Cp1 is the node reading less Ci1 and Cs1, as Cp2 is. The model's first
+wrong-way move of x1 came to 2.72, 2.83 and 2.60 times the step against
+the step bench's 2.72, 2.77 and 2.64, and ota1's slew at ff_hot to 0.3%
+above its bound, from 5%.
+
+2.23 False operating points in the block runs
+---------------------------------------------
+
+The first run of the load deck at ff_hot settled on a false operating point
+(vbn -0.65 V, vcmi 0.18 V), and Cp2 read -0.09 pF, which the model refused
+by its range. A block run whose operating point had failed and fallen back
+to a transient one also passed, because ngspice exits 0 with only a note.
+Fix: the load and noise decks start the states at vcm by nodesets and are
+refused when either state's common mode ends more than 100 mV from vcm, and
+a block run whose log shows the fallback fails (``tests/test_blocks.py``
+on an ngspice-45 log in tests/cases).
