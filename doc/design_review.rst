@@ -241,9 +241,20 @@ The findings of the reviews are given in the following table. Those marked
        factor (16/20), where the specification asks for figures from the
        corner simulations.
      - medium
-     - Each is to be measured by the model command at its corner and
-       printed.
-     - Not built yet (listed in signoff/pending).
+     - The model bench measures each at its corner and prints every
+       parameter with the figure and run that set it: the phase from
+       clkgen, the loads and both summing-node parasitics from AC readings
+       of the nodes in the netlist that it simulates, the capacitors with
+       the extracted wiring across their plates, the clipping levels and
+       ota2's gain over its swing from sweeps of each OTA's held output,
+       and the noise feedback factor from the capacitors. A missing,
+       garbled or out-of-range figure stops it (design failures, sections
+       2.22 and 2.23).
+     - ``tests/test_model.py`` (every parameter from a figure, each figure
+       missing or garbled) and ``tests/test_blocks.py`` (figure lines,
+       capacitor and wire readings, the operating-point fallback); the
+       model bench at tt, ss_cold and ff_hot (2026-12-25, 03:10 to
+       03:20 UTC; datasheet, section 7.1).
    * - R18
      - ota1_offset.sp is an operating point with behavioural sources, so
        it holds no charge injection, while the agreement and the DC rows
