@@ -232,8 +232,8 @@ The findings of the reviews are given in the following table. Those marked
        2.17).
      - ``tests/test_step_post.py``: a step of each sign, a ringing edge,
        the slow faulted edge and the cases that must fail. The planted ota2
-       tail fault reads 68.14, 62.47 and 79.42 dB at tt, ss_cold and ff_hot
-       in signoff's fault run (CI run ending 2026-12-25, 00:01 UTC).
+       tail fault reads 68.07, 62.77 and 78.69 dB at tt, ss_cold and ff_hot
+       in signoff's fault run (CI run ending 2026-12-25, 04:02 UTC).
    * - R17
      - The model typed in the phase width (1.93 us), the loads beyond the
        integrating capacitors (0.4 and 0.25 pF), the parasitic 0.1 pF, the

@@ -38,7 +38,7 @@ The ports of the IP are listed in the following table.
 
 The results below were printed by the sign-off run
 `signoff run signoff/modulator.toml` inside `.ci/run` on a fresh clone of
-commit d7a08a2, which ended on 2026-12-25 at 00:01 UTC, with the first
+commit 0a078ba, which ended on 2026-12-25 at 04:02 UTC, with the first
 integrator simulated from its extraction with the parallel fingers merged
 wherever a bench holds it. The datasheet (`doc/datasheet.rst`) gives the
 source of each figure, the loop model's parameters and error budget, the
@@ -47,41 +47,41 @@ listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Decoded level at +0.5 FS, error (agreement's record) | within 1.5% FS | 0.000% | 0.000% | -0.048% | integrator1 extracted |
+| Decoded level at +0.5 FS, error (agreement's record) | within 1.5% FS | 0.000% | 0.000% | 0.000% | integrator1 extracted |
 | Decoded levels at -0.7, 0, +0.7 FS, worst error | 1.5% FS at tt | 0.048% | | | integrator1 extracted |
 | Total power (agreement's record) | 36 uW at tt | 31.0 uW | 20.2 uW | 49.4 uW | integrator1 extracted |
-| In-band input noise, 1 to 500 Hz (estimate from .noise) | 20 uVrms | 13.4 uV | 11.4 uV | 15.9 uV | integrator1 extracted |
+| In-band input noise, 1 to 500 Hz (estimate from .noise) | 20 uVrms | 13.3 uV | 11.3 uV | 15.8 uV | integrator1 extracted |
 | ota1 DC gain, integrating phase | 60 dB | 76.3 dB | 75.1 dB | 76.3 dB | ota1 extracted |
 | ota1 gain, outputs at vcm +/- 0.4 V | 70 dB | 74.5 dB | 73.8 dB | 71.4 dB | ota1 extracted |
 | ota1 phase margin, phase 2 / phase 1 | 60 deg | 89.1 / 78.2 | 89.4 / 79.7 | 89.0 / 78.1 | ota1 extracted |
 | ota1 common-mode phase margin, phase 2 / phase 1 | 60 deg | 87.0 / 82.3 | 87.0 / 82.9 | 87.2 / 82.9 | ota1 extracted |
 | ota2 phase margin, phase 2 / phase 1 | 60 deg | 89.8 / 89.2 | 90.0 / 89.5 | 89.7 / 89.0 | schematic |
 | ota2 common-mode phase margin, phase 2 / phase 1 | 60 deg | 87.7 / 83.6 | 88.2 / 82.6 | 87.8 / 84.4 | schematic |
-| Bias start-up after 1.71 V, modulator in reset as the load | 20 us | 7.08 us | 9.75 us | 4.22 us | integrator1 extracted |
+| Bias start-up after 1.71 V, modulator in reset as the load | 20 us | 7.24 us | 9.75 us | 4.19 us | integrator1 extracted |
 | Clock non-overlap gap | 2 ns | 2.81 ns | 3.78 ns | 2.43 ns | schematic |
 | Delayed-phase fall | 1 ns | 1.53 ns | 2.12 ns | 1.31 ns | schematic |
 | Offset spread at zero input, 8 mismatch samples | reported | 0.14% FS | | | integrator1 extracted |
 | Comparator offset spread, 30 samples | reported | 10.0 mV | | | schematic |
-| ota1 offset spread in integrator1, 30 samples | reported | 1.68 mV | | | integrator1 extracted |
+| ota1 offset spread in integrator1, 30 samples | reported | 1.66 mV | | | integrator1 extracted |
 | Step settling, summing node at p2 fall (integrator1.toml) | 1.8 mV | 0.124 mV | 0.202 mV | 0.171 mV | integrator1 extracted |
-| SNDR, -3 dBFS, worst of three tones, power mean of 40 seeds | 84 dB; 90 dB at tt (stretch) | 89.80 dB | 91.04 dB | 88.53 dB | model from block runs |
-| Model against transistors, level at +0.5 FS | 0.5% FS | 0.000% | 0.000% | 0.048% | model, integrator1 extracted |
-| Model stepped from the transistors' states | 5% | 0.090% | 0.079% | 0.103% | model, integrator1 extracted |
+| SNDR, -3 dBFS, worst of three tones, power mean of 40 seeds | 84 dB; 90 dB at tt (stretch) | 89.80 dB | 90.98 dB | 88.53 dB | model from block runs |
+| Model against transistors, level at +0.5 FS | 0.5% FS | 0.000% | 0.000% | -0.048% | model, integrator1 extracted |
+| Model stepped from the transistors' states | 5% | 0.127% | 0.111% | 0.141% | model, integrator1 extracted |
 | Logic bench: failures / checks; unknown outputs after reset | 0 / at least 1; 0 | 0 / 89734; 0 | | | Icarus |
-| Routed logic: violations, derate, worst setup / hold slack | 0, 5%, 0 ns | 0, 5%, 9.61 / 0.12 ns | | | OpenROAD, slow and fast |
+| Routed logic: violations, derate, worst setup / hold slack | 0, 5%, 0 ns | 0, 5%, 10.09 / 0.12 ns | | | OpenROAD, slow and fast |
 
 signoff prints these rows as met on the schematic, because every bench
 also holds blocks that are not drawn. The verdict of that run is
 SIGNOFF PASS: all 29 rows are met and the three planted faults are caught.
 The stretch row of the SNDR at tt is printed as missed (89.80 against
-90 dB, a spread of 0.40 dB a seed) and gates nothing. `signoff/pending`
+90 dB, a spread of 0.46 dB a seed) and gates nothing. `signoff/pending`
 holds the open items of the project's own, listed in section 5.
 `signoff run signoff/integrator1.toml` ends SIGNOFF PASS, with no DRC
 error, an LVS match of integrator1 and ota1, its settling row met and the
 planted layout fault caught. The planted faults of the modulator's
 configuration are a bias start-up slip (1150 us at tt and ss_cold, 160 us
 at ff_hot), a ten times longer tail in ota2 that the model's SNDR row
-catches at every corner (68.14, 62.47 and 79.42 dB at tt, ss_cold and
+catches at every corner (68.07, 62.77 and 78.69 dB at tt, ss_cold and
 ff_hot), and valid one cycle early in dsm_ctrl. The usable input range is
 +/-0.9 FS for DC and -1 dBFS for a sine (model, datasheet section 7.4).
 
@@ -125,11 +125,11 @@ Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A PDK
 under `$PDK_ROOT`, and Python 3 with NumPy, SciPy and pytest. `make plots`
 also needs Matplotlib.
 
-The run of section 2 (`.ci/run` on a fresh clone of commit d7a08a2, ending
-2026-12-25 at 00:01 UTC, on eight cores, with one 4166-cycle sine
-simulation beside it) took 46 min 22 s: the build and tests 35 s,
-integrator1's configuration 37 s, the modulator's sign-off 2710 s, of
-which the planted faults took 122 s. It holds fourteen whole-circuit runs
+The run of section 2 (`.ci/run` on a fresh clone of commit 0a078ba, ending
+2026-12-25 at 04:02 UTC, on eight cores, with one long record beside it
+from 03:48 UTC) took 42 min 3 s: the build and tests 45 s, integrator1's
+configuration 112 s, the modulator's sign-off 2366 s, of which the planted
+faults took 213 s. It holds fourteen whole-circuit runs
 of 198 cycles (the agreement at three corners, which also gives the
 decoded level and the power, transfer at three levels, offset at eight
 samples), and each costs 12 to 15 minutes of CPU. CI exceeds the 30 minutes
@@ -142,7 +142,7 @@ datasheet, section 6.4.
 
 Everything not met or not built is listed in `signoff/pending`, which CI
 prints: ota1's gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB
-against 70 dB), CI's time (46 min 22 s against 30 minutes), the stretch SNDR at tt
+against 70 dB), CI's time (42 min 3 s against 30 minutes), the stretch SNDR at tt
 (89.80 dB against 90 dB as a mean over 40 seeds), and the findings of the
 design review not built yet (design review, R19, R20, R22 to R24 and R26). No
 transistor-level record of the -3 dBFS sine stands beside the model yet,
