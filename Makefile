@@ -43,8 +43,8 @@ build/rtl/dsm_ctrl.v: rtl/dsm_ctrl.sv flow/synth.ys build/lib/tt.lib
 	@mkdir -p build/rtl
 	TERM=xterm yosys -q -l build/rtl/synth.log -s flow/synth.ys
 
-build/rtl/dsm_ctrl.spice: build/rtl/dsm_ctrl.v flow/gates_to_spice.py
-	$(PYTHON) flow/gates_to_spice.py $< $(CELL_SPICE) \
+build/rtl/dsm_ctrl.spice: build/rtl/dsm_ctrl.v tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py $< $(CELL_SPICE) \
 	    --ports "clk rst_n y dout valid int_rst int_rstb" -o $@
 
 # ------------------------------------------------------------------------------
@@ -67,7 +67,7 @@ layout:
 merged: netlists layout
 	signoff extract signoff/integrator1.toml integrator1
 	@mkdir -p build/merged
-	$(PYTHON) benches/merge_fingers.py build/extracted/integrator1.spice \
+	$(PYTHON) tools/merge_fingers.py build/extracted/integrator1.spice \
 	    build/merged/integrator1.spice
 
 # Datasheet plots, each drawn by its script from a run of the sign-off

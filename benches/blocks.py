@@ -12,9 +12,10 @@ import re
 import subprocess
 import sys
 
-import extracted_loads
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import extracted_loads  # noqa: E402
+
 CELLS = ["bias", "ota1", "ota2", "cmfb", "tgate", "comparator", "clkgen", "integrator1"]
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")

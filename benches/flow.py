@@ -11,7 +11,7 @@ import sys
 from functools import partial
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "flow"))
+sys.path.insert(0, str(ROOT / "tools"))
 import gates_to_spice  # noqa: E402
 
 STAGES = "sky130hd/dsm_ctrl/base"

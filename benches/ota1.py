@@ -11,6 +11,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
 import blocks  # noqa: E402
 import extracted_loads  # noqa: E402
 import swing  # noqa: E402

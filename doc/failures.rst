@@ -188,7 +188,7 @@ With integrator1 drawn, its flat extraction keeps every finger (208 devices
 against the schematic's 98), and one run took 8 min 50 s with three to five
 other simulations beside it. The whole-circuit benches now simulate
 integrator1 from that extraction with its parallel fingers merged
-(``benches/merge_fingers.py``, run by ``make merged``: 54 MOS and 8 MIM
+(``tools/merge_fingers.py``, run by ``make merged``: 54 MOS and 8 MIM
 devices, dummies with every terminal on one net dropped, wiring capacitance
 summed for each pair of nets), under signoff's ``extracted`` key, which holds
 it to the schematic by LVS. With about seven simulations running, the dc bench
@@ -369,7 +369,7 @@ extraction (sign-off run of 14:10 UTC). The merged netlist gave each group
 of fingers one instance with m (m=10 for the sinks), and the kit's models
 scale each device's mismatch by its parameter mult (mf for a MIM unit), not
 by m, so ten fingers shared one draw sized for a single finger.
-``benches/merge_fingers.py`` now writes mult = m (mf = m for the MIM units)
+``tools/merge_fingers.py`` now writes mult = m (mf = m for the MIM units)
 beside m. The ota1_offset bench at tt then read 1.47 mV over the same 30
 samples (``signoff sim signoff/modulator.toml ota1_offset --corner tt``,
 2026-12-24, 00:23 UTC). The offset bench of the whole modulator has not been

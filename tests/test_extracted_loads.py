@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 import extracted_loads  # noqa: E402
 
 CASE = (pathlib.Path(__file__).parent / "cases" / "extracted_integrator.spice").read_text()

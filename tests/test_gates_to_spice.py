@@ -9,7 +9,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "flow"))
+sys.path.insert(0, str(ROOT / "tools"))
 import gates_to_spice  # noqa: E402
 
 KIT = gates_to_spice.kit_ports(ROOT / "tests/cases/kit_cells.spice")
@@ -99,7 +99,7 @@ def test_unparsed_statement_fails():
 
 
 def test_missing_netlist_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "flow/gates_to_spice.py"),
+    result = subprocess.run([sys.executable, str(ROOT / "tools/gates_to_spice.py"),
                              str(tmp_path / "absent.v"), str(ROOT / "tests/cases/kit_cells.spice"),
                              "--ports", "clk", "-o", str(tmp_path / "out.spice")],
                             capture_output=True)

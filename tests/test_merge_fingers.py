@@ -8,7 +8,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
 import merge_fingers  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "extracted_fingers.spice"

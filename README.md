@@ -158,8 +158,9 @@ section 6.5).
 | layout/ | Magic script of the first integrator and its ota1 cell |
 | rtl/ | dsm_ctrl |
 | tb/ | Icarus benches of dsm_ctrl |
-| flow/ | synthesis script, gate-netlist to SPICE generator, OpenROAD flow settings and constraints |
-| benches/ | ngspice decks and their scripts |
+| flow/ | synthesis script, OpenROAD flow settings and constraints |
+| benches/ | ngspice decks and the scripts that run and read them |
+| tools/ | build tools that the Makefile runs: gate netlist to SPICE, finger merging, extracted wiring loads |
 | model/ | decoder, loop model with its error terms, spectrum, error budget, agreement, noise arithmetic |
 | tests/ | pytest tests and their cases |
 | signoff/ | sign-off configuration, the lock's copy, pending list |
