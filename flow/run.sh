@@ -5,6 +5,14 @@
 
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+
+# --check: the flow scripts are there, nothing is run
+if [ "${1:-}" = "--check" ]; then
+    [ -f "$FLOW_HOME/Makefile" ] || { echo "FLOW_HOME ($FLOW_HOME) holds no OpenROAD flow" >&2; exit 1; }
+    exit 0
+fi
+
 work=$(realpath -m "${1:-$root/build/flow}")
 mkdir -p "$work"
 cd "$work"

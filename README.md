@@ -120,10 +120,11 @@ one core),
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is
-signed off. It also needs ngspice, xschem, Magic, KLayout, Yosys, Icarus
-Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A PDK
-under `$PDK_ROOT`, and Python 3 with NumPy, SciPy and pytest. `make plots`
-also needs Matplotlib.
+signed off. It also needs make, patch, ngspice, xschem, Magic, Netgen,
+KLayout, Yosys, Icarus Verilog, OpenROAD with its flow scripts under
+`$FLOW_HOME` (/opt/orfs/flow unless set, in `flow/run.sh`), the sky130A PDK
+under `$PDK_ROOT`, and Python 3 with NumPy, SciPy and pytest. `.ci/run`
+checks each of them first. `make plots` also needs Matplotlib.
 
 The run of section 2 (`.ci/run` on a fresh clone of commit d7a08a2, ending
 2026-12-25 at 00:01 UTC, on eight cores, with one 4166-cycle sine
