@@ -313,7 +313,7 @@ ngspice's charge tolerance (chgtol, 1e-14 C by default), which is the likely
 reason why the truncation error test accepts such a jump, and why the event
 comes and goes with small changes of the timepoints. Records with a lower
 chgtol and with a shunt conductance on every node (rshunt) were started at
-09:05 UTC to test that reading (datasheet, section 6.1). At the setting
+09:05 UTC to test that reading (section 2.24). At the setting
 that had failed three times at cycle 1151, rshunt=1e12 (1 pS from every
 node to ground, which ties the cell's floating stack nodes, seen at 0.73
 and 1.39 V, to a definite conductance) gave a clean record at 1.10 times
@@ -532,3 +532,31 @@ Fix: the load and noise decks start the states at vcm by nodesets and are
 refused when either state's common mode ends more than 100 mV from vcm, and
 a block run whose log shows the fallback fails (``tests/test_blocks.py``
 on an ngspice-45 log in tests/cases).
+
+2.24 Long-record trials and run times
+-------------------------------------
+
+The long record (1344 cycles, -3 dBFS, tt) was started sixteen times on
+2026-12-23 and 2026-12-24 while its solver settings were chosen. Five runs
+were cut off by restarts of the machine, one at reltol=1e-4 did not finish
+within the bench's 240 minutes, and one with chgtol=1e-15 was stopped after
+2 h 20 min of CPU. At reltol=3e-4 with bypass=1 the record failed its check
+at cycle 1151 (int_rst at 97.4% of the supply for 2.7 ns), and two reruns
+with more nodes saved failed at the same timepoint (section 2.11). At that
+setting rshunt=1e12 removed the event at 1.10 times the CPU time (4357 s,
+residual 0.00141 FS rms), reltol=1e-4 was clean in 5767 s (0.00047 FS rms),
+and reltol=3e-4 without bypass was clean in 4417 s (0.00089 FS rms).
+Scratch records at the default tolerances, with the clock's corners every
+0.1 ns, and at -9 dBFS were clean; with corners every 0.05 or 0.025 ns, and
+with trtol=1 on the flat extraction, they failed after cycle 1100. Whether a
+record stays clean turns on small changes of the timepoints, so one clean
+record shows little.
+
+One whole-circuit run of 192 cycles at tt took 4 min 13 s alone on
+2026-12-23 at 18:39 UTC, 11 min 21 s alone on 2026-12-24 at 01:53 UTC, and
+13 min 33 s beside two long records at 04:24 UTC, and the processor
+statistics showed no time taken by other guests. CI on fresh clones took
+63 min on 2026-12-23 at 23:16 UTC, ending SIGNOFF FAIL on signoff's
+time-out (section 2.13), then 40 min 37 s, 18 min 59 s, 49 min 3 s on two
+cores, 29 min 12 s on four cores and 26 min 11 s on five cores on
+2026-12-24, and 46 min 22 s on eight cores ending 2026-12-25 at 00:01 UTC.

@@ -136,8 +136,8 @@ decoded level and the power, transfer at three levels, offset at eight
 samples), and each costs 12 to 15 minutes of CPU. CI exceeds the 30 minutes
 that it aims at (`ci_time_two_cores` in `signoff/pending`). Each
 whole-circuit run may take 90 minutes, so that a slow machine does not fail
-CI by its clock alone. Earlier CI runs and their times are recorded in the
-datasheet, section 6.4.
+CI by its clock alone. Earlier CI runs and their times are recorded in
+design failures, section 2.24.
 
 ## 5. Open items
 
