@@ -18,7 +18,7 @@ all: netlists rtl layout merged
 
 netlists: $(NETLISTS)
 
-rtl: build/rtl/dsm_ctrl.spice
+rtl: build/rtl/dsm_ctrl.spice build/rtl/dsm_ctrl_cosim.vvp
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -42,6 +42,11 @@ build/lib/tt.lib: $(CELL_LIB)
 build/rtl/dsm_ctrl.v: rtl/dsm_ctrl.sv flow/synth.ys build/lib/tt.lib
 	@mkdir -p build/rtl
 	TERM=xterm yosys -q -l build/rtl/synth.log -s flow/synth.ys
+
+# the RTL for d_cosim in the whole-circuit runs that don't need its transistors
+build/rtl/dsm_ctrl_cosim.vvp: rtl/dsm_ctrl_cosim.sv rtl/dsm_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s dsm_ctrl_cosim -o $@ $^
 
 build/rtl/dsm_ctrl.spice: build/rtl/dsm_ctrl.v tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< $(CELL_SPICE) \
