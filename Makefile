@@ -12,13 +12,13 @@ export TMPDIR := /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout merged plots test signoff sim-tt long-tt sine-tt crossings clean
+.PHONY: all netlists rtl layout merged plots test signoff sim-tt long-tt sine-tt profile-tt crossings clean
 
 all: netlists rtl layout merged
 
 netlists: $(NETLISTS)
 
-rtl: build/rtl/dsm_ctrl.spice build/rtl/dsm_ctrl_cosim.vvp
+rtl: build/rtl/dsm_ctrl.spice build/rtl/dsm_ctrl_cosim.spice
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -47,6 +47,12 @@ build/rtl/dsm_ctrl.v: rtl/dsm_ctrl.sv flow/synth.ys build/lib/tt.lib
 build/rtl/dsm_ctrl_cosim.vvp: rtl/dsm_ctrl_cosim.sv rtl/dsm_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s dsm_ctrl_cosim -o $@ $^
+
+# ngspice reads no variable in a model's strings, so the image's path is
+# written in here
+build/rtl/dsm_ctrl_cosim.spice: spice/dsm_ctrl_cosim.sp build/rtl/dsm_ctrl_cosim.vvp
+	{ echo "* generated from spice/dsm_ctrl_cosim.sp by the Makefile, do not edit"; \
+	  sed 's|\$$ROOT|$(CURDIR)|' $<; } > $@
 
 build/rtl/dsm_ctrl.spice: build/rtl/dsm_ctrl.v tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< $(CELL_SPICE) \
@@ -127,6 +133,16 @@ long-tt: all
 	    'deck    = "benches/long.sp"' 'post    = "python3 benches/long_post.py"' 'minutes = 360' \
 	    > build/long/long.toml
 	signoff sim build/long/long.toml long --corner tt | tee build/long/long-tt.txt
+
+# CPU cost of the whole-circuit deck and its parts at tt, outside CI: four
+# 41-cycle runs side by side, a few minutes each
+profile-tt: all
+	@mkdir -p build/profile
+	printf '%s\n' 'include = "signoff/modulator.toml"' '[[bench]]' 'name    = "profile"' \
+	    'command = "python3 benches/profile.py"' 'minutes = 60' \
+	    'cell    = ["bias", "ota1", "ota2", "cmfb", "tgate", "comparator", "clkgen", "integrator1"]' \
+	    > build/profile/profile.toml
+	signoff sim build/profile/profile.toml profile --corner tt | tee build/profile/profile-tt.txt
 
 # a -3 dBFS sine on bin 2 of a 4096-cycle record at tt, outside CI, at the
 # long record's reltol; about seven hours of CPU. The model runs

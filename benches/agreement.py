@@ -43,7 +43,7 @@ def read_power(log_text):
 def whole_circuit(work):
     folder = work / "whole"
     folder.mkdir(parents=True, exist_ok=True)
-    deck = transfer.deck_text(LEVEL)
+    deck = transfer.deck_text(LEVEL, rtl_logic=False)
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, ROOT=str(ROOT)),

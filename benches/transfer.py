@@ -35,11 +35,12 @@ def ngspice_count():
     return count
 
 
-def deck_text(level):
+def deck_text(level, rtl_logic):
     source = (ROOT / "benches/dc.sp").read_text()
     source, count = re.subn(r"^\.param level = .*$", f".param level = {level}", source, flags=re.M)
-    if count != 1:
-        raise SystemExit("benches/dc.sp: no single .param level line")
+    source, logic = re.subn(r"^\.param rtl_logic = .*$", f".param rtl_logic = {int(rtl_logic)}", source, flags=re.M)
+    if count != 1 or logic != 1:
+        raise SystemExit("benches/dc.sp: no single .param level or .param rtl_logic line")
     # integrator1 comes from the netlist, as its extraction, so the drive file
     # is read in without the schematic's copy
     drive = (ROOT / "benches/modulator_drive.inc").read_text()
@@ -60,7 +61,7 @@ def main():
     for level in LEVELS:
         folder = work / f"level_{level:+.1f}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck_text(level))
+        (folder / "run.sp").write_text(deck_text(level, rtl_logic=True))
         log = open(folder / "run.log", "w")
         while ngspice_count() >= MAX_NGSPICE:
             time.sleep(POLL_S)

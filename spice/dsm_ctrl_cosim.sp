@@ -4,7 +4,10 @@
 * The RTL runs event-driven in Icarus through d_cosim. Every port passes a
 * kit buffer, so the analog nets see a transistor load or driver and never a
 * bridge. The bridges switch at half the supply and drive the buffers from
-* the supply's own rails.
+* the supply's own rails. The Makefile writes the project's path in place of
+* $ROOT (build/rtl/dsm_ctrl_cosim.spice), since ngspice reads no variable in
+* a model's strings. The bridges start low, so int_rst rises 0.05 ns into
+* the run, where the reset lasts microseconds.
 
 .subckt dsm_ctrl vdd vss clk rst_n y dout valid int_rst int_rstb
 
