@@ -5,7 +5,7 @@
 
 .param level = 0.5
 .param long_record = 0
-.param rtl_logic = 0
+.include $ROOT/build/rtl/dsm_ctrl.spice
 .include $ROOT/benches/modulator_drive.inc
 
 * The 100 ns ceiling holds between edges only, where the OTAs settle under

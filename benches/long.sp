@@ -5,7 +5,7 @@
 
 .param level = 0
 .param long_record = 1
-.param rtl_logic = 0
+.include $ROOT/build/rtl/dsm_ctrl.spice
 .include $ROOT/benches/modulator_drive.inc
 
 * At the default tolerances, and at trtol=1, the kit flip-flops of dsm_ctrl

@@ -1,22 +1,16 @@
 * ==============================================================================
 * modulator_drive.inc : bench sources and the modulator under test
 * ==============================================================================
-* The caller sets .param level, the differential input in FS, .param
-* long_record, 1 for the long sine records and 0 otherwise, and .param
-* rtl_logic, 1 where dsm_ctrl runs from its RTL and 0 for its kit cells.
+* The caller sets .param level, the differential input in FS, and .param
+* long_record, 1 for the long sine records and 0 otherwise, and includes
+* dsm_ctrl from its kit cells (build/rtl/dsm_ctrl.spice) or from its RTL
+* (build/rtl/dsm_ctrl_cosim.spice).
 
 .include $ROOT/spice/integrator1_network.sp
 .include $ROOT/spice/integrator1.sp
 .include $ROOT/spice/integrator2_network.sp
 .include $ROOT/spice/integrator2.sp
 .include $ROOT/spice/amploop_dsm.sp
-
-* dsm_ctrl from its kit cells, or from its RTL where the caller sets rtl_logic
-.if (rtl_logic == 1)
-.include $ROOT/build/rtl/dsm_ctrl_cosim.spice
-.else
-.include $ROOT/build/rtl/dsm_ctrl.spice
-.endif
 
 * ------------------------------------------------------------------------------
 * Solver

@@ -5,7 +5,9 @@
 
 .param level = 0
 .param long_record = 0
-.param rtl_logic = 1
+* dsm_ctrl runs from its RTL here, since the decoded level of a mismatch
+* sample does not depend on its transistors (the agreement keeps them)
+.include $ROOT/build/rtl/dsm_ctrl_cosim.spice
 .include $ROOT/benches/modulator_drive.inc
 
 * The 100 ns ceiling holds between edges only, where the OTAs settle under

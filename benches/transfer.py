@@ -23,9 +23,13 @@ LEVELS = (-0.7, 0.0, 0.7)
 def deck_text(level, rtl_logic):
     source = (ROOT / "benches/dc.sp").read_text()
     source, count = re.subn(r"^\.param level = .*$", f".param level = {level}", source, flags=re.M)
-    source, logic = re.subn(r"^\.param rtl_logic = .*$", f".param rtl_logic = {int(rtl_logic)}", source, flags=re.M)
+    if rtl_logic:
+        source, logic = re.subn(r"^\.include \$ROOT/build/rtl/dsm_ctrl\.spice$",
+                                ".include $ROOT/build/rtl/dsm_ctrl_cosim.spice", source, flags=re.M)
+    else:
+        logic = len(re.findall(r"^\.include \$ROOT/build/rtl/dsm_ctrl\.spice$", source, flags=re.M))
     if count != 1 or logic != 1:
-        raise SystemExit("benches/dc.sp: no single .param level or .param rtl_logic line")
+        raise SystemExit("benches/dc.sp: no single .param level line or dsm_ctrl include")
     # integrator1 comes from the netlist, as its extraction, so the drive file
     # is read in without the schematic's copy
     drive = (ROOT / "benches/modulator_drive.inc").read_text()
