@@ -32,3 +32,8 @@ xout_rst   int_rst_a  vss vss vdd vdd  int_rst    sky130_fd_sc_hd__buf_1
 xout_rstb  int_rstb_a vss vss vdd vdd  int_rstb   sky130_fd_sc_hd__buf_1
 
 .ends dsm_ctrl
+
+* ngspice sets trtol to 1 wherever an XSPICE device is present, which more
+* than doubled the timepoints of a whole-circuit run; this keeps the 7 that
+* the decks with the kit cells run at
+.option xtrtol=7
