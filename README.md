@@ -120,10 +120,11 @@ one core),
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is
-signed off. It also needs ngspice, xschem, Magic, KLayout, Yosys, Icarus
-Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A PDK
-under `$PDK_ROOT`, and Python 3 with NumPy, SciPy and pytest. `make plots`
-also needs Matplotlib.
+signed off. It also needs make, patch, ngspice, xschem, Magic, Netgen,
+KLayout, Yosys, Icarus Verilog, OpenROAD with its flow scripts under
+`$FLOW_HOME` (/opt/orfs/flow unless set, in `flow/run.sh`), the sky130A PDK
+under `$PDK_ROOT`, and Python 3 with NumPy, SciPy and pytest. `.ci/run`
+checks each of them first. `make plots` also needs Matplotlib.
 
 The run of section 2 (`.ci/run` on a fresh clone of commit 0a078ba, ending
 2026-12-25 at 04:02 UTC, on eight cores, with one long record beside it
@@ -135,8 +136,8 @@ decoded level and the power, transfer at three levels, offset at eight
 samples), and each costs 12 to 15 minutes of CPU. CI exceeds the 30 minutes
 that it aims at (`ci_time_two_cores` in `signoff/pending`). Each
 whole-circuit run may take 90 minutes, so that a slow machine does not fail
-CI by its clock alone. Earlier CI runs and their times are recorded in the
-datasheet, section 6.4.
+CI by its clock alone. Earlier CI runs and their times are recorded in
+design failures, section 2.24.
 
 ## 5. Open items
 
@@ -158,8 +159,9 @@ section 6.5).
 | layout/ | Magic script of the first integrator and its ota1 cell |
 | rtl/ | dsm_ctrl |
 | tb/ | Icarus benches of dsm_ctrl |
-| flow/ | synthesis script, gate-netlist to SPICE generator, OpenROAD flow settings and constraints |
-| benches/ | ngspice decks and their scripts |
+| flow/ | synthesis script, OpenROAD flow settings and constraints |
+| benches/ | ngspice decks and the scripts that run and read them |
+| tools/ | build tools that the Makefile runs: gate netlist to SPICE, finger merging, extracted wiring loads |
 | model/ | decoder, loop model with its error terms, spectrum, error budget, agreement, noise arithmetic |
 | tests/ | pytest tests and their cases |
 | signoff/ | sign-off configuration, the lock's copy, pending list |
