@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout merged plots test signoff sim-tt long-tt sine-tt profile-tt crossings clean
+.PHONY: all netlists rtl layout merged plots test signoff sim-tt long-tt sine-tt profile-tt bench-times crossings clean
 
 all: netlists rtl layout merged
 
@@ -115,6 +115,10 @@ test: all
 
 signoff: all
 	signoff run signoff/modulator.toml
+
+# wall time of every bench run of the last signoff run of the modulator
+bench-times:
+	$(PYTHON) tools/bench_times.py build/signoff/modulator/spec
 
 # one whole-circuit conversion at +0.5 FS beside the model, typical corner
 sim-tt: all

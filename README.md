@@ -161,7 +161,7 @@ section 6.5).
 | tb/ | Icarus benches of dsm_ctrl |
 | flow/ | synthesis script, OpenROAD flow settings and constraints |
 | benches/ | ngspice decks and the scripts that run and read them |
-| tools/ | build tools that the Makefile runs: gate netlist to SPICE, finger merging, extracted wiring loads |
+| tools/ | build tools that the Makefile runs: gate netlist to SPICE, finger merging, extracted wiring loads, bench times of a sign-off run |
 | model/ | decoder, loop model with its error terms, spectrum, error budget, agreement, noise arithmetic |
 | tests/ | pytest tests and their cases |
 | signoff/ | sign-off configuration, the lock's copy, pending list |
