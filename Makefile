@@ -149,7 +149,8 @@ profile-tt: all
 	signoff sim build/profile/profile.toml profile --corner tt | tee build/profile/profile-tt.txt
 
 # a -3 dBFS sine on bin 2 of a 4096-cycle record at tt, outside CI, at the
-# long record's reltol; about seven hours of CPU. The model runs
+# long record's reltol, with dsm_ctrl from its RTL; about seven hours of CPU
+# on the kit cells and half that on the RTL (estimated, not yet run). The model runs
 # its block benches at the same corner beside it, and the record is then
 # set beside the model at the same tone with its noise off.
 sine-tt: all

@@ -5,7 +5,11 @@
 
 .param level = 0
 .param long_record = 1
-.include $ROOT/build/rtl/dsm_ctrl.spice
+
+* The spectrum does not depend on dsm_ctrl's transistors, so it runs from
+* its RTL at half the CPU (datasheet, section 6.4); the long record keeps
+* the kit cells, whose solver events it watches for.
+.include $ROOT/build/rtl/dsm_ctrl_cosim.spice
 .include $ROOT/benches/modulator_drive.inc
 
 .control

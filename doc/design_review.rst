@@ -317,8 +317,15 @@ The findings of the reviews are given in the following table. Those marked
      - medium
      - The agreement runs start first and the other eleven share five
        cores in three rounds, so each must cost at most 55% of today's
-       CPU under the same load.
-     - Not built yet (``ci_time_two_cores`` in signoff/pending).
+       CPU under the same load. The transfer levels and the offset samples
+       run dsm_ctrl from its RTL in d_cosim with kit buffers at its ports,
+       at 0.51 times the CPU of the kit cells, and transfer starts its
+       levels without counting the machine's ngspice processes.
+     - ``make profile-tt`` (datasheet, section 6.4) and ``.ci/run`` on a
+       fresh clone of bc4be5e: 28 min 47 s on eight cores, ending
+       2026-12-25 at 05:02 UTC, with offset samples of 402 to 703 s
+       against 875 to 1200 s on the kit cells; ``tests/test_dsm_ctrl_cosim.py``
+       for the RTL's ports.
    * - R23
      - dout as +1 or -1 at R = 256 gives words of plus or minus 2^24, so a
        25-bit word wraps a positive overload to the negative end.

@@ -38,7 +38,7 @@ The ports of the IP are listed in the following table.
 
 The results below were printed by the sign-off run
 `signoff run signoff/modulator.toml` inside `.ci/run` on a fresh clone of
-commit 0a078ba, which ended on 2026-12-25 at 04:02 UTC, with the first
+commit bc4be5e, which ended on 2026-12-25 at 05:02 UTC, with the first
 integrator simulated from its extraction with the parallel fingers merged
 wherever a bench holds it. The datasheet (`doc/datasheet.rst`) gives the
 source of each figure, the loop model's parameters and error budget, the
@@ -60,7 +60,7 @@ listed in the following table.
 | Bias start-up after 1.71 V, modulator in reset as the load | 20 us | 7.24 us | 9.75 us | 4.19 us | integrator1 extracted |
 | Clock non-overlap gap | 2 ns | 2.81 ns | 3.78 ns | 2.43 ns | schematic |
 | Delayed-phase fall | 1 ns | 1.53 ns | 2.12 ns | 1.31 ns | schematic |
-| Offset spread at zero input, 8 mismatch samples | reported | 0.14% FS | | | integrator1 extracted |
+| Offset spread at zero input, 8 mismatch samples | reported | 0.15% FS | | | integrator1 extracted |
 | Comparator offset spread, 30 samples | reported | 10.0 mV | | | schematic |
 | ota1 offset spread in integrator1, 30 samples | reported | 1.66 mV | | | integrator1 extracted |
 | Step settling, summing node at p2 fall (integrator1.toml) | 1.8 mV | 0.124 mV | 0.202 mV | 0.171 mV | integrator1 extracted |
@@ -126,29 +126,30 @@ KLayout, Yosys, Icarus Verilog, OpenROAD with its flow scripts under
 under `$PDK_ROOT`, and Python 3 with NumPy, SciPy and pytest. `.ci/run`
 checks each of them first. `make plots` also needs Matplotlib.
 
-The run of section 2 (`.ci/run` on a fresh clone of commit 0a078ba, ending
-2026-12-25 at 04:02 UTC, on eight cores, with one long record beside it
-from 03:48 UTC) took 42 min 3 s: the build and tests 45 s, integrator1's
-configuration 112 s, the modulator's sign-off 2366 s, of which the planted
-faults took 213 s. It holds fourteen whole-circuit runs
-of 198 cycles (the agreement at three corners, which also gives the
-decoded level and the power, transfer at three levels, offset at eight
-samples), and each costs 12 to 15 minutes of CPU. CI exceeds the 30 minutes
-that it aims at (`ci_time_two_cores` in `signoff/pending`). Each
-whole-circuit run may take 90 minutes, so that a slow machine does not fail
-CI by its clock alone. Earlier CI runs and their times are recorded in
+The run of section 2 (`.ci/run` on a fresh clone of commit bc4be5e, ending
+2026-12-25 at 05:02 UTC, on eight cores, with one long record beside it)
+took 28 min 47 s, within the 30 minutes that CI aims at: the build and
+tests 62 s, integrator1's configuration 94 s, the modulator's sign-off
+1571 s, of which the planted faults took 201 s. It holds fourteen
+whole-circuit runs of 198 cycles: the agreement at three corners on
+dsm_ctrl's kit cells, which also gives the decoded level and the power, and
+the transfer levels and eight offset samples on its RTL in d_cosim, which
+costs half as much CPU. `make bench-times` lists the wall time of every
+bench run (datasheet, section 6.4). Each whole-circuit run may take 90
+minutes, so that a slow machine does not fail CI by its clock alone. Earlier CI runs and their times are recorded in
 design failures, section 2.24.
 
 ## 5. Open items
 
 Everything not met or not built is listed in `signoff/pending`, which CI
 prints: ota1's gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB
-against 70 dB), CI's time (42 min 3 s against 30 minutes), the stretch SNDR at tt
+against 70 dB), the stretch SNDR at tt
 (89.80 dB against 90 dB as a mean over 40 seeds), and the findings of the
-design review not built yet (design review, R19, R20, R22 to R24 and R26). No
+design review not built yet (design review, R19, R20, R23, R24 and R26). No
 transistor-level record of the -3 dBFS sine stands beside the model yet,
-because one costs about 7 hours of CPU (`make sine-tt`, datasheet
-section 6.5).
+because one cost about 7 hours of CPU with dsm_ctrl on its kit cells; the
+record now runs dsm_ctrl from its RTL, at about half the CPU, and has not
+been run that way (`make sine-tt`, datasheet section 6.5).
 
 ## 6. Repository
 
