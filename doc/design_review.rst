@@ -322,8 +322,8 @@ The findings of the reviews are given in the following table. Those marked
        at 0.51 times the CPU of the kit cells, and transfer starts its
        levels without counting the machine's ngspice processes.
      - ``make profile-tt`` (datasheet, section 6.4) and ``.ci/run`` on a
-       fresh clone of bc4be5e: 28 min 47 s on eight cores, ending
-       2026-12-25 at 05:02 UTC, with offset samples of 402 to 703 s
+       fresh clone of a819c7b: 28 min 48 s on eight cores, ending
+       2026-12-25 at 05:41 UTC, with offset samples of 449 to 662 s
        against 875 to 1200 s on the kit cells; ``tests/test_dsm_ctrl_cosim.py``
        for the RTL's ports.
    * - R23

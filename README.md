@@ -38,7 +38,7 @@ The ports of the IP are listed in the following table.
 
 The results below were printed by the sign-off run
 `signoff run signoff/modulator.toml` inside `.ci/run` on a fresh clone of
-commit bc4be5e, which ended on 2026-12-25 at 05:02 UTC, with the first
+commit a819c7b, which ended on 2026-12-25 at 05:41 UTC, with the first
 integrator simulated from its extraction with the parallel fingers merged
 wherever a bench holds it. The datasheet (`doc/datasheet.rst`) gives the
 source of each figure, the loop model's parameters and error budget, the
@@ -126,11 +126,11 @@ KLayout, Yosys, Icarus Verilog, OpenROAD with its flow scripts under
 under `$PDK_ROOT`, and Python 3 with NumPy, SciPy and pytest. `.ci/run`
 checks each of them first. `make plots` also needs Matplotlib.
 
-The run of section 2 (`.ci/run` on a fresh clone of commit bc4be5e, ending
-2026-12-25 at 05:02 UTC, on eight cores, with one long record beside it)
-took 28 min 47 s, within the 30 minutes that CI aims at: the build and
-tests 62 s, integrator1's configuration 94 s, the modulator's sign-off
-1571 s, of which the planted faults took 201 s. It holds fourteen
+The run of section 2 (`.ci/run` on a fresh clone of commit a819c7b, ending
+2026-12-25 at 05:41 UTC, on eight cores, with one long record beside it)
+took 28 min 48 s, within the 30 minutes that CI aims at: the build and
+tests 58 s, integrator1's configuration 107 s, the modulator's sign-off
+1564 s, of which the planted faults took 202 s. It holds fourteen
 whole-circuit runs of 198 cycles: the agreement at three corners on
 dsm_ctrl's kit cells, which also gives the decoded level and the power, and
 the transfer levels and eight offset samples on its RTL in d_cosim, which
