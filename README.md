@@ -108,11 +108,14 @@ The tests run as CI runs them with:
 `.ci/run` installs what it uses, builds everything, runs `make test`, runs
 `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`. Longer runs outside CI are `make long-tt` (a 1344-cycle
-sine record at reltol=3e-4 and rshunt=1e12), `make sine-tt` (a -3 dBFS sine
-on bin 2 of a 4096-cycle record at tt at the long record's reltol, set
-beside the model at the same tone with its noise off, about seven hours on
-one core),
-`make crossings` (block benches at the corner crossings) and `make plots`
+sine record at reltol=3e-4 and rshunt=1e12 on dsm_ctrl's kit cells, about
+2 h 15 min of CPU), `make sine-tt` (a -3 dBFS sine on bin 2 of a 4096-cycle
+record at tt at the long record's reltol on dsm_ctrl's RTL, set beside the
+model at the same tone with its noise off, an estimated three and a half
+hours on one core), `make profile-tt` (the cost of a whole-circuit run and
+its parts), `make bench-times` (the wall time of each bench run of the last
+sign-off run), `make crossings` (block benches at the corner crossings) and
+`make plots`
 (the datasheet's plots, each drawn by a script in `doc/plots/` from a
 `signoff sim` run that it names).
 
