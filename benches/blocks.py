@@ -19,8 +19,9 @@ import extracted_loads  # noqa: E402
 CELLS = ["bias", "ota1", "ota2", "cmfb", "tgate", "comparator", "clkgen", "integrator1"]
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+# d_cosim only warns where it can't load its Verilog, so that warning fails too
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!"
-                     r"|transient op (started|finished|failed)", re.I | re.M)
+                     r"|transient op (started|finished|failed)|mismatched XSPICE/co-simulator", re.I | re.M)
 
 # deck, post script, figures that it must print
 DECKS = {

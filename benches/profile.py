@@ -11,11 +11,11 @@ import concurrent.futures
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
 import transfer  # noqa: E402
 
 CYCLES = 41
@@ -58,13 +58,11 @@ def run(name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     rtl_logic, extra = VARIANTS[name]
     (folder / "run.sp").write_text(deck(rtl_logic, extra))
-    environment = dict(os.environ, ROOT=str(ROOT), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / "run.log").write_text(text)
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)\b|mismatched XSPICE", text, re.I | re.M):
-        raise SystemExit(f"{name}: ngspice failed, see {folder / 'run.log'}")
+    try:
+        text = blocks.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+        blocks.check_log(text, name)
+    except RuntimeError as error:
+        raise SystemExit(f"{name}: {error}")
     figures = {}
     for key, pattern in RUSAGE.items():
         match = re.search(pattern, text)

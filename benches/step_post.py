@@ -9,6 +9,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from model import waveform  # noqa: E402
+
 COLUMNS = ["time", "v(p2)", "x1", "x2"]
 
 # The deck samples u = -0.707 FS with y tied high, so in the phase read here
@@ -89,15 +92,7 @@ def slope(time, wave, start, end, direction):
 
 
 def read_wave(path):
-    lines = pathlib.Path(path).read_text().splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise ReadError(f"{path}: the columns must be {' '.join(COLUMNS)}")
-    table = np.loadtxt(lines[1:], ndmin=2)
-    if table.shape[1] != len(COLUMNS) or table.shape[0] < 3 or not np.all(np.isfinite(table)):
-        raise ReadError(f"{path}: {table.shape[0]} rows of {table.shape[1]} finite columns")
-    if not np.all(np.diff(table[:, 0]) > 0):
-        raise ReadError(f"{path}: the time does not rise")
-    return {name: table[:, k] for k, name in enumerate(COLUMNS)}
+    return waveform.read_named(path, COLUMNS, ReadError)
 
 
 def main():

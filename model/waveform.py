@@ -2,6 +2,8 @@
 # waveform.py : ngspice wrdata records and bit sampling
 # ==============================================================================
 
+import pathlib
+
 import numpy as np
 
 CLOCK_PERIOD = 1 / 256e3
@@ -22,6 +24,23 @@ def read_wrdata(path, columns):
     if not np.all(np.diff(time) >= 0) or not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: time must rise and values must be finite")
     return time, [table[:, 2 * k + 1] for k in range(columns)]
+
+
+def read_named(path, columns, error=ValueError):
+    """Read a record whose first line names its columns, as {name: values}.
+
+    The header must equal `columns`, and the time must rise in at least three
+    finite rows; each miss raises `error`.
+    """
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != columns:
+        raise error(f"{path}: the columns must be {' '.join(columns)}")
+    table = np.loadtxt(lines[1:], ndmin=2)
+    if table.shape[1] != len(columns) or table.shape[0] < 3 or not np.all(np.isfinite(table)):
+        raise error(f"{path}: {table.shape[0]} rows of {table.shape[1]} finite columns")
+    if not np.all(np.diff(table[:, 0]) > 0):
+        raise error(f"{path}: the time does not rise")
+    return {name: table[:, k] for k, name in enumerate(columns)}
 
 
 def sample_bits(time, volts, supply, cycles, phase=0.95, period=CLOCK_PERIOD):
