@@ -582,3 +582,10 @@ trtol to 1 for xspice 'A' devices"). Fix: the RTL's netlist sets
 xtrtol=7, the trtol of the decks with the kit cells, and the same run took
 0.51 times the kit-cell run with 12480 and 2307 timepoints (datasheet,
 section 6.4).
+
+The transistor sine record (``make sine-tt``, 4166 cycles) was started three
+times and never finished: on 2026-12-24 at 12:03 UTC, stopped because
+bypass=1 and the pwl clock mis-solved the settling count (section 2.16); at
+12:58 UTC, stopped to free its core; and at 22:10 UTC, on the design before
+the vcmi follower, stopped on 2026-12-25 at 01:14 UTC after 2 h 52 min of
+CPU because it could not finish in the time that was left.
