@@ -64,6 +64,14 @@ DERIVED = {
     "loads.cp2_pf":      "loads.sum2_pf - caps.ci2_pf - caps.cs2a_pf - caps.cs2b_pf",
 }
 
+
+
+def derived(formula, figures):
+    """A DERIVED formula, a figure less the others, taken from `figures`."""
+    first, *others = formula.split(" - ")
+    return figures[first] - sum(figures[name] for name in others)
+
+
 # capacitors of the two integrators, by the nets that they join on each side
 INTEGRATOR1_CAPS = {"cs1": (("top_p", "bot_p"), ("top_n", "bot_n")),
                     "ci1": (("sum_p", "outp"), ("sum_n", "outn"))}
@@ -74,8 +82,6 @@ CAP_LINE = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__cap_mim_m3_1\s.*)
 
 # top-level nets of the two states, with the wire loads of the top level
 STATE_NETS = ("x1p", "x1n", "x2p", "x2n")
-SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.I)
-SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def header():
@@ -153,15 +159,16 @@ def deck_figures(work, name, entry=None):
 def command_figures(work, name, wanted):
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    text = run([sys.executable, str(ROOT / RUNS[name])], folder, "bench.log")
+    options = ["--no-step"] if name == "ota1" else []
+    text = run([sys.executable, str(ROOT / RUNS[name]), *options], folder, "bench.log")
     return {f"{name}.{key}": value for key, value in figures_of(text, wanted, name).items()}
 
 
 def spice_value(text):
-    match = SPICE_VALUE.match(text)
-    if not match:
-        raise RuntimeError(f"unreadable capacitance {text}")
-    return float(match.group(1)) * SCALE[match.group(2) and match.group(2).lower()]
+    try:
+        return extracted_loads.value(text)
+    except ValueError:
+        raise RuntimeError(f"unreadable capacitance {text}") from None
 
 
 def state_wires():
@@ -200,23 +207,16 @@ def check_common_mode(offset_mv, where, log):
 
 def plate_coupling(text, subckts, sides):
     """Plain capacitance between one capacitor's plates in `subckts`, mean of its sides (pF)."""
-    lines = []
+    pairs = {}
     for subckt in subckts:
         try:
-            lines += extracted_loads.subckt_lines(text, subckt)
+            found = extracted_loads.capacitors(text, subckt)
         except ValueError as error:
             raise RuntimeError(str(error)) from None
-    totals = dict.fromkeys(sides, 0.0)
-    for line in lines:
-        fields = line.split()
-        if not fields or fields[0][0] not in "cC":
-            continue
-        if len(fields) != 4:
-            raise RuntimeError(f"{subckts[0]}: unreadable capacitor line: {line}")
-        for side in sides:
-            if {fields[1], fields[2]} == set(side):
-                totals[side] += spice_value(fields[3])
-    return sum(totals.values()) / len(totals) * 1e12
+        for key, value in found.items():
+            pairs[key] = pairs.get(key, 0.0) + value
+    total = sum(pairs.get(tuple(sorted(side)), 0.0) for side in sides)
+    return total / len(sides) * 1e12
 
 
 def capacitor_lines(text, subckt, nets):
@@ -296,11 +296,8 @@ def block_figures(work, workers=3):
     # phase-2 operating point (the OTA's own output or input, cmfb's sense
     # capacitor, the off switches, the comparator's inputs on x2, the top
     # level's wires).
-    figures["loads.load1_pf"] = figures["loads.x1_pf"] - figures["caps.ci1_pf"]
-    figures["loads.load2_pf"] = figures["loads.x2_pf"] - figures["caps.ci2_pf"]
-    figures["loads.cp1_pf"] = figures["loads.sum1_pf"] - figures["caps.ci1_pf"] - figures["caps.cs1_pf"]
-    figures["loads.cp2_pf"] = (figures["loads.sum2_pf"] - figures["caps.ci2_pf"]
-                               - figures["caps.cs2a_pf"] - figures["caps.cs2b_pf"])
+    for key, formula in DERIVED.items():
+        figures[key] = derived(formula, figures)
 
     # Cp1 again from ota1's loop, beta = loop / gbw = Ci1 / (Ci1 + Cs1 + Cp1),
     # printed beside the node reading and not used. It reads high, because the

@@ -24,6 +24,7 @@ def main():
         offset = blocks.figures_of(text, ["x1_cm_mv"], "noise")["x1_cm_mv"]
         blocks.check_common_mode(offset, "noise: x1", work / "run.log")
         text += blocks.run([sys.executable, str(ROOT / "benches/noise_post.py")], work, "post.log")
+        text += blocks.run([sys.executable, str(ROOT / "benches/noise_devices.py"), str(work)], work, "devices.log")
     except RuntimeError as error:
         raise SystemExit(str(error))
 

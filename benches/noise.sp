@@ -58,5 +58,13 @@ wrdata output_noise.txt onoise_spectrum
 noise v(vcmi) vinp_src dec 20 0.5 100meg
 setplot noise3
 wrdata vcmi_noise.txt onoise_spectrum
+
+* each device's part of the output noise, white and in band
+noise v(x1p, x1n) vinp_src dec 5 100k 300k 1
+setplot noise6
+print all > noise_devices_white.txt
+noise v(x1p, x1n) vinp_src dec 20 1 500 1
+setplot noise8
+print all > noise_devices_band.txt
 .endc
 .end

@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 import blocks  # noqa: E402
+import branches  # noqa: E402
 import extracted_loads  # noqa: E402
 import swing  # noqa: E402
 
@@ -31,6 +32,15 @@ BENCH_NODES = {
 }
 FIGURE = re.compile(r"^[a-z][a-z0-9_]* = [-+0-9.eE]+$")
 
+# instances of ota1 in the loop deck and of integrator1 in the step deck
+OTA_INSTANCE = "xota"
+INTEGRATOR_INSTANCE = "xint1"
+
+# The step deck reads currents, not slopes, so its timestep ceiling is 10 ns
+# where step.sp takes 2 ns. At tt both gave the same branch minimum within
+# 5 nA, and the 2 ns ceiling took 2.7 times the CPU.
+STEP_CEILING = "10n"
+
 
 def loads_deck(netlist):
     loads = extracted_loads.outside_loads(netlist, "integrator1", "ota1", "xota_", OTA_PORTS, NETS)
@@ -43,36 +53,93 @@ def loads_deck(netlist):
     return "\n".join(lines) + "\n", totals
 
 
+def step_deck(devices):
+    """step.sp's circuit through the steady step, saving the branch and tail currents."""
+    netlist, control = blocks.deck_text("benches/step.sp"), "\n.control\n"
+    if netlist.count(control) != 1:
+        raise SystemExit("ota1: step.sp must hold exactly one .control block")
+    columns = branches.record_columns(devices, INTEGRATOR_INSTANCE)
+    saved = " ".join(columns[1:])
+    return (netlist.split(control)[0] + "\n"
+            f".csparam stop = {{{branches.STEP_CYCLES} * period + 0.1u}}\n"
+            ".control\n"
+            f"save {saved}\n"
+            f"tran 1n $&stop 0 {STEP_CEILING}\n"
+            "set wr_singlescale\n"
+            "set wr_vecnames\n"
+            f"wrdata branch_wave.txt {saved}\n"
+            ".endc\n"
+            ".end\n")
+
+
+def spice(work, deck, log, where):
+    environment = dict(os.environ, ROOT=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", deck], cwd=work, env=environment,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (work / log).write_text(text)
+    if result.returncode != 0:
+        raise SystemExit(f"{where}: ngspice failed, see {work / log}")
+    try:
+        blocks.check_log(text, f"{where}, see {work / log}")
+    except RuntimeError as error:
+        raise SystemExit(str(error))
+    return result.stdout
+
+
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     deck, totals = loads_deck(netlist)
     (work / "loads.sp").write_text(deck)
 
+    # devices of ota1's own extraction and of integrator1's
+    try:
+        ota_devices = branches.ota1_devices(netlist, "ota1")
+        integrator_devices = branches.ota1_devices(netlist, "integrator1")
+    except branches.ReadError as error:
+        raise SystemExit(f"ota1: {error}")
+    (work / "branches.inc").write_text(branches.reading_lines(ota_devices, OTA_INSTANCE))
+
+    # loop gain, output range and the phase-2 operating point
     _, body = (ROOT / "benches/ota1.sp").read_text().split("\n", 1)
     (work / "run.sp").write_text(f"* ota1 in integrator1 with extracted loads\n{blocks.header()}{body}")
-
-    environment = dict(os.environ, ROOT=str(ROOT))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=environment,
-                            capture_output=True, text=True)
-    (work / "run.log").write_text(result.stdout + result.stderr)
-    figures = [line for line in result.stdout.splitlines() if FIGURE.match(line.strip())]
-    if result.returncode != 0 or not figures:
-        raise SystemExit(f"ngspice failed, see {work}/run.log")
+    stdout = spice(work, "run.sp", "run.log", "ota1")
+    figures = [line.strip() for line in stdout.splitlines() if FIGURE.match(line.strip())]
+    if not figures:
+        raise SystemExit(f"ota1: ngspice printed no figure, see {work}/run.log")
     try:
-        blocks.check_log(result.stdout + result.stderr, f"ota1, see {work}/run.log")
-    except RuntimeError as error:
-        raise SystemExit(str(error))
-    try:
-        limit = swing.limit_fs(result.stdout)
+        limit = swing.limit_fs(stdout)
     except swing.ReadError as error:
         raise SystemExit(f"ota1 output range: {error}, see {work}/run.log")
+    try:
+        common_mode = blocks.figures_of(stdout, ["cm_error_mv"], "ota1")["cm_error_mv"]
+        blocks.check_common_mode(common_mode, "ota1: outputs", work / "run.log")
+        balance = branches.balance_figures(branches.readings_of(stdout, ota_devices, OTA_INSTANCE))
+    except (RuntimeError, branches.ReadError) as error:
+        raise SystemExit(f"ota1 operating point: {error}, see {work}/run.log")
+
+    # largest step, steady cycle; the loop model's block runs leave it out
+    step = {}
+    if "--no-step" not in sys.argv[1:]:
+        (work / "step.sp").write_text(step_deck(integrator_devices))
+        spice(work, "step.sp", "step.log", "ota1 step")
+        try:
+            record = branches.read_record(work / "branch_wave.txt", integrator_devices, INTEGRATOR_INSTANCE)
+            step = branches.step_figures(record, integrator_devices, INTEGRATOR_INSTANCE)
+        except (OSError, branches.ReadError) as error:
+            raise SystemExit(f"ota1 step: {error}, see {work}/step.log")
 
     for net, value in totals.items():
         print(f"load_{net}_ff = {value * 1e15:.2f}")
     for line in figures:
-        print(line.strip())
+        print(line)
     print(f"out_limit_fs = {limit:.4f}")
+    print(f"cm_error_abs_mv = {abs(common_mode):.3f}")
+
+    # fixed places, so that a branch that is cut off reads 0 and not 1e-08 uA
+    for name, value in (balance | step).items():
+        print(f"{name} = {value:.4f}" if name.endswith("_ua") else f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 * ota1 in integrator1, loop gain in both phases
 * ==============================================================================
-* ota1.sp : ota1 gain and loop stability in integrator1
+* ota1.sp : ota1 gain, stability and operating point in integrator1
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -101,6 +101,13 @@ alter vp2   = vs
 alter vp2d  = vs
 alter vdp   = vs
 alter vdnb  = vs
+
+* integrating-phase operating point
+op
+let cm_error_mv = ((v(outp) + v(outn))/2 - v(vcm)) * 1e3
+set cm_error_mv = $&cm_error_mv
+* each device finger's current, listed by ota1.py from the extraction
+.include branches.inc
 
 * differential loop
 alter vinjp acmag = 1
@@ -297,5 +304,6 @@ echo "loop_mhz = $loop_mhz"
 echo "loop_phase1_mhz = $loop_phase1_mhz"
 echo "cm_loop_mhz = $cm_loop_mhz"
 echo "cm_loop_phase1_mhz = $cm_loop_phase1_mhz"
+echo "cm_error_mv = $cm_error_mv"
 .endc
 .end

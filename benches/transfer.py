@@ -61,9 +61,10 @@ def main():
             for _, _, other in runs:
                 other.kill()
             raise SystemExit(f"ngspice failed at level {level}, see {folder}/run.log")
-        # d_cosim only warns when it can't load the RTL, and its outputs stay low
-        if "mismatched XSPICE/co-simulator" in (folder / "run.log").read_text():
-            raise SystemExit(f"dsm_ctrl's RTL was not loaded at level {level}, see {folder}/run.log")
+        try:
+            blocks.check_log((folder / "run.log").read_text(), f"transfer at level {level}, see {folder}/run.log")
+        except RuntimeError as error:
+            raise SystemExit(str(error))
         value, _, _ = decoder.decode_record(folder / "bits.txt", supply)
         print(f"level_{'m' if level < 0 else 'p'}{abs(level) * 10:.0f}_fs = {value:.5f}")
         decoded.append(value)

@@ -513,8 +513,9 @@ proc int1::spine_layer {net} {
 # ==============================================================================
 # Switch row on top, turned upside down so that the gates face the control
 # channel above; a local channel of metal2 tracks; the four MIMs below. The
-# n half is drawn at the left and mirrored into the p half. CSN and CSP
-# share their bottom plate (cmc) on the centre line.
+# n half is drawn at the left and mirrored into the p half. Each top plate
+# sits on the sensitive side (cmc, rcn, rcp), so that the bottom plate's
+# coupling to the substrate lands on a driven node.
 
 proc int1::draw_cmfb {} {
     variable riser
@@ -588,14 +589,14 @@ proc int1::draw_cmfb {} {
     set y_capm [grid [expr {$y_via3 - 0.21 - 1.34 - 0.05}]]
     set xs_m3 [lindex [dict get $cs m3] 2]
     set xr_m3 [lindex [dict get $cr m3] 2]
-    set x_cs [grid [expr {-$xs_m3}]]
+    set x_cs [grid [expr {-$xs_m3 - 0.6}]]
     set x_cr [grid [expr {$x_cs + [lindex [dict get $cs m3] 0] - 1.5 - $xr_m3}]]
 
     # name, geometry, x of the n copy, top plate net and x, bottom plate net
     # and x; the x of each plate's line is clear of the switch risers
     set caps [list \
-        CS $cs $x_cs out  -8.0  cmc -1.0 \
-        CR $cr $x_cr r   -20.6  rc  -13.5]
+        CS $cs $x_cs cmc  -8.0  out -1.2 \
+        CR $cr $x_cr rc  -21.2  r   -16.9]
     foreach {key geometry x0 top_net top_x bot_net bot_x} $caps {
         set y0 [grid [expr {$y_capm - [lindex [dict get $geometry capm] 3]}]]
         set plate_top [expr {$y0 + [lindex [dict get $geometry m3] 3]}]
@@ -612,11 +613,6 @@ proc int1::draw_cmfb {} {
             lappend drops [net_of $bot_net $side] $xb $plate_top
         }
     }
-
-    # CSN and CSP bottom plate columns meet on the centre line
-    set column [dict get $cs column]
-    set y0 [grid [expr {$y_capm - [lindex [dict get $cs capm] 3]}]]
-    rect m4 -0.6 [expr {$y0 + [lindex $column 1] - 0.08}] 0.6 [expr {$y0 + [lindex $column 3] + 0.08}]
 
     # --------------------------------------------------------------------------
     # Local channel
@@ -1023,8 +1019,6 @@ proc int1::write {} {
     select top cell
     expand
     gds write build/layout/integrator1.gds
-    load ota1
-    gds write build/layout/ota1.gds
 
     # every cell as .mag
     set here [pwd]

@@ -7,35 +7,45 @@ namespace eval ota1 {
     # --------------------------------------------------------------------------
     # Device sizes
     # --------------------------------------------------------------------------
-    # Sizes of the schematic, with W the total over all fingers in um
+    # Sizes of the schematic: W the total over all fingers, in um; for a
+    # resistor W, L and the count 1
 
     variable device
     array set device {
-        MT1   {sky130_fd_pr__pfet_01v8       20    2   10}
-        MT2   {sky130_fd_pr__pfet_01v8       20    1   10}
-        MP1   {sky130_fd_pr__pfet_01v8_lvt   40    2    8}
-        MP2   {sky130_fd_pr__pfet_01v8_lvt   40    2    8}
-        MS1   {sky130_fd_pr__pfet_01v8       60    6    5}
-        MS2   {sky130_fd_pr__pfet_01v8       60    6    5}
-        MQ1   {sky130_fd_pr__pfet_01v8       10    1    5}
-        MQ2   {sky130_fd_pr__pfet_01v8       10    1    5}
-        MC1   {sky130_fd_pr__nfet_01v8       10    2    5}
-        MC2   {sky130_fd_pr__nfet_01v8       10    2    5}
-        MN1   {sky130_fd_pr__nfet_01v8       60   10   10}
-        MN2   {sky130_fd_pr__nfet_01v8       60   10   10}
+        MT1   {sky130_fd_pr__pfet_01v8       20     2    10}
+        MT2   {sky130_fd_pr__pfet_01v8       20     1    10}
+        MP1   {sky130_fd_pr__pfet_01v8_lvt  120     2    24}
+        MP2   {sky130_fd_pr__pfet_01v8_lvt  120     2    24}
+        MS1a  {sky130_fd_pr__pfet_01v8       36     2    18}
+        MS1b  {sky130_fd_pr__pfet_01v8       36     2    18}
+        MS1c  {sky130_fd_pr__pfet_01v8       36     2    18}
+        MS2a  {sky130_fd_pr__pfet_01v8       36     2    18}
+        MS2b  {sky130_fd_pr__pfet_01v8       36     2    18}
+        MS2c  {sky130_fd_pr__pfet_01v8       36     2    18}
+        MQ1   {sky130_fd_pr__pfet_01v8       12     1     6}
+        MQ2   {sky130_fd_pr__pfet_01v8       12     1     6}
+        MC1   {sky130_fd_pr__nfet_01v8       12     2     6}
+        MC2   {sky130_fd_pr__nfet_01v8       12     2     6}
+        MN1   {sky130_fd_pr__nfet_01v8       66    10    11}
+        MN2   {sky130_fd_pr__nfet_01v8       66    10    11}
+        RN1   {sky130_fd_pr__res_high_po      0.35 12     1}
+        RN2   {sky130_fd_pr__res_high_po      0.35 12     1}
     }
 
     # --------------------------------------------------------------------------
     # Layout constants, um
     # --------------------------------------------------------------------------
 
-    variable sink_rows   4      ;# rows of the MN1/MN2 block, at least 2
-    variable track       0.30   ;# metal2 track width
-    variable riser       0.40   ;# metal3 riser width
-    variable ring_metal  0.30   ;# metal1 over a tap ring
-    variable margin      0.60   ;# device edge to tap ring centre line
-    variable well_gap    2.20   ;# tap ring to tap ring across a well edge
-    variable rail        0.90   ;# supply rail height
+    variable track        0.30   ;# metal2 track width
+    variable track_pitch  0.60   ;# metal2 tracks beside a source row
+    variable riser        0.40   ;# metal3 riser width
+    variable ring_metal   0.30   ;# metal1 over a tap ring
+    variable margin       0.60   ;# device edge to tap ring centre line
+    variable well_gap     2.20   ;# tap ring to tap ring across a well edge
+    variable moat         1.40   ;# input pair well to the vdd well
+    variable island_gap   0.27   ;# diffusion to diffusion between sink islands
+    variable resistor_gap 1.20   ;# resistor strip edge to a tap centre line
+    variable rail         0.90   ;# supply rail height
 
     variable plan
     namespace path ::tcl::mathfunc
@@ -90,14 +100,23 @@ proc ota1::via12 {x y} {
     via2 $x $y
 }
 
-# Tap ring on a centre-line box, metal1 on sides b r t l
+# Tap ring on a centre-line box, metal1 on sides b r t l. An nwell ring fills
+# its box with nwell; an ntap ring is the taps alone, in a well drawn apart.
 proc ota1::ring {kind x1 y1 x2 y2 sides} {
     variable ring_metal
     box values [um $x1] [um $y1] [um $x2] [um $y2]
-    if {$kind eq "nwell"} {
-        sky130::nwell_draw
-    } else {
-        sky130::subconn_guard_draw
+    switch $kind {
+        nwell {sky130::nwell_draw}
+        psub  {sky130::subconn_guard_draw}
+        ntap {
+            suspendall
+            tech unlock *
+            pushbox
+            sky130::guard_ring_draw nsc nsd
+            popbox
+            tech revert
+            resumeall
+        }
     }
 
     set half [expr {$ring_metal / 2.0}]
@@ -119,11 +138,15 @@ proc ota1::ring {kind x1 y1 x2 y2 sides} {
     }
 }
 
-# Substrate tap bar across a ring
-proc ota1::tap_bar {y x1 x2} {
+# Substrate tap bar across a ring, with metal1 where asked
+proc ota1::tap_bar {y x1 x2 {metal 0}} {
     horizontal psd $y $x1 $x2 0.17
     horizontal li $y $x1 $x2 0.17
     horizontal psc $y [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] 0.17
+    if {$metal} {
+        horizontal m1 $y $x1 $x2 0.3
+        horizontal mcon $y [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] 0.17
+    }
 }
 
 proc ota1::pin {name index direction use layer x1 y1 x2 y2} {
@@ -222,36 +245,73 @@ proc ota1::stripe {dev j y} {
     }
 }
 
+# A set of strips of one resistor size, turned to run along x and centred on
+# (x, y). The generator spaces its strips by the width plus 0.48 um and puts
+# the metal1 of each end 1 um beyond half the length; strip k lies at
+# y + (k - (count - 1) / 2) pitch.
+proc ota1::resistors {key count x y name} {
+    lassign [size $key] model w l
+    set generator ${model}_[string map {. p} [format %.2f $w]]
+    set params [magic::gencell_defaults $generator sky130 \
+        [dict create w $w l $l nx $count m 1 guard 0]]
+    set cell ${generator}_[magic::get_gencell_hash $params]
+    if {[cellname list exists $cell] == 0} {
+        magic::gencell_makecell sky130::$generator {*}$params
+    }
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell 90 child 0 0
+    identify $name
+
+    return [dict create x $x y $y count $count pitch [grid [expr {$w + 0.48}]] \
+        head [grid [expr {$l / 2.0 + 1.0}]]]
+}
+
+proc ota1::strip_y {bank k} {
+    dict with bank {return [grid [expr {$y + ($k - ($count - 1) / 2.0) * $pitch}]]}
+}
+
 # ==============================================================================
 # Floorplan
 # ==============================================================================
 # The cell is symmetric about x = 0 and is built up from the vss rail at y = 0.
-# Half A is fed by inp (MP1, fn, sn, outn) and half B by inn.
+# Half A is fed by inp (MP1, fn, sn, outn, dn). Where the halves are drawn
+# apart it lies at the left; the sinks and sources mix both in their rows.
+#
+# From the bottom: the resistor strips, two rows of sink islands, the MC
+# columns, the outputs, then the vdd well with the MQ columns, two rows of
+# source units with a band of tracks beyond each, the input quad in a well
+# of its own, and the tail. A substrate ring holds it all, and an ntap ring
+# holds the vdd well.
 
 proc ota1::floorplan {} {
     variable device
-    variable sink_rows
     variable margin
     variable well_gap
+    variable moat
+    variable island_gap
+    variable resistor_gap
+    variable track_pitch
     variable rail
     variable plan
     array unset plan
 
-    foreach {a b} {MP1 MP2 MS1 MS2 MQ1 MQ2 MC1 MC2 MN1 MN2} {
+    foreach {a b} {MP1 MP2 MS1a MS2a MS1b MS2b MS1c MS2c MQ1 MQ2 MC1 MC2 MN1 MN2 RN1 RN2
+                   MS1a MS1b MS1a MS1c} {
         if {$device($a) ne $device($b)} {
-            error "ota1: $a and $b differ, but are drawn as one matched pair"
+            error "ota1: $a and $b differ, but are drawn alike"
         }
     }
     lassign [size MN1] - wSink lSink nfSink
     lassign [size MC1] - wCascodeN lCascodeN nfCascodeN
     lassign [size MQ1] - wCascodeP lCascodeP nfCascodeP
-    lassign [size MS1] - wSource lSource nfSource
+    lassign [size MS1a] - wSource lSource nfSource
     lassign [size MP1] - wInput lInput nfInput
     lassign [size MT1] - wTail lTail nfTail
     lassign [size MT2] - wTailCascode lTailCascode nfTailCascode
+    lassign [size RN1] - wResistor lResistor
 
-    if {$sink_rows < 2 || (2 * $nfSink) % $sink_rows != 0} {
-        error "ota1: MN1 and MN2 fingers do not fill $sink_rows rows"
+    if {$nfSource % 2 != 0} {
+        error "ota1: a source unit holds two fingers of each MS device"
     }
     if {$nfInput % 4 != 0} {
         error "ota1: the input quad needs a multiple of 4 fingers per device"
@@ -259,19 +319,26 @@ proc ota1::floorplan {} {
     if {$nfCascodeN != $nfCascodeP} {
         error "ota1: MC and MQ are drawn in columns and need equal fingers"
     }
-    foreach {key least} {MN1 1.8 MC1 1.05 MQ1 1.05 MP1 1.3 MS1 2.2} {
+    foreach {key least} {MN1 4.2 MC1 1.05 MQ1 1.05 MP1 1.3 MS1a 1.0} {
         if {[lindex [size $key] 1] < $least} {
             error "ota1: $key fingers are narrower than the $least um its tracks need"
         }
     }
-    set plan(sink_fingers) [expr {2 * $nfSink / $sink_rows}]
-    set plan(quad_fingers) [expr {$nfInput + 2}]
-    set plan(columns) [expr {2 * $nfCascodeN}]
+
+    # A source unit is vdd a x1 b x2 c x c x2 b x1 a vdd: two fingers of each
+    # MS device of one half. Each half has nf / 2 units, and each of the two
+    # rows holds as many, the halves alternating, between end dummies.
+    set plan(units)          [expr {$nfSource / 2}]
+    set plan(source_fingers) [expr {6 * $plan(units) + 2}]
+    set plan(islands)        [expr {$nfSink + 2}]
+    set plan(quad_fingers)   [expr {$nfInput + 2}]
+    set plan(columns)        [expr {2 * $nfCascodeN}]
 
     # Widths and x positions
 
-    set halfSinks [grid [expr {$plan(sink_fingers) * ($lSink + 0.29) / 2.0 + 0.145}]]
-    set halfSources [grid [expr {$nfSource * ($lSource + 0.29) + 0.145}]]
+    set plan(sink_pitch) [grid [expr {$lSink + 0.58 + $island_gap}]]
+    set halfSinks [grid [expr {($plan(islands) - 1) * $plan(sink_pitch) / 2.0 + $lSink / 2.0 + 0.29}]]
+    set halfSources [grid [expr {$plan(source_fingers) * ($lSource + 0.29) / 2.0 + 0.145}]]
     set halfQuad [grid [expr {$plan(quad_fingers) * ($lInput + 0.29) / 2.0 + 0.145}]]
     set halfTail [max [expr {$nfTail * ($lTail + 0.29) / 2.0 + 0.145}] \
                       [expr {$nfTailCascode * ($lTailCascode + 0.29) / 2.0 + 0.145}]]
@@ -285,70 +352,62 @@ proc ota1::floorplan {} {
     set plan(pitch) [expr {ceil(100.0 * ([max [expr {2 * $reachN}] [expr {2 * $reachP}]] + 0.42)) / 100.0}]
     set halfColumns [grid [expr {($plan(columns) - 1) * $plan(pitch) / 2.0 + [max $reachN $reachP]}]]
 
-    # MS drains, alternating sn and sp
-    set plan(source_a) {}
-    set plan(source_b) {}
-    for {set j 0} {$j <= 2 * $nfSource} {incr j 2} {
-        if {($j / 2) % 2 == 0} {lappend plan(source_a) $j} else {lappend plan(source_b) $j}
-    }
-
-    set plan(half_sinks)   $halfSinks
-    set plan(half_sources) $halfSources
     set plan(half_columns) $halfColumns
-    set plan(sink_ring)    [grid [expr {$halfSinks + 1.25}]]
-    set plan(cmc)          [grid [expr {$halfSinks + 0.5}]]
     set plan(quad_ring)    [grid [expr {$halfQuad + 0.9}]]
-    set plan(tail_ring)    [grid [expr {$halfTail + $margin}]]
-    set plan(bias)         [grid [expr {[max $plan(quad_ring) $plan(tail_ring)] + 2.5}]]
-    set plan(source_ring)  [grid [expr {[max $halfSources $halfColumns \
-                               [expr {$plan(bias) + 0.5}]] + $margin}]]
-    set plan(side)         [grid [expr {$plan(source_ring) + 1.3}]]
-    set plan(edge)         [expr {ceil(10.0 * ([max [expr {$plan(sink_ring) + 0.2}] \
-                               [expr {$plan(side) + 1.0}] $halfColumns] + 0.5)) / 10.0}]
+    set plan(bias)         [grid [expr {[max $plan(quad_ring) [expr {$halfTail + $margin}]] + 2.5}]]
     set plan(riser_x)      [grid [expr {($plan(quad_fingers) / 2.0 - 1.5) * ($lInput + 0.29)}]]
     set plan(link)         [grid [expr {($plan(riser_x) + $plan(bias)) / 2.0}]]
-    if {$plan(link) > $halfSources - 0.5} {
-        error "ota1: MS is too short for the sn and sp links"
+    set plan(connect)      [list [grid [expr {$plan(bias) + 2.0}]] [grid [expr {$plan(bias) + 3.0}]]]
+    set plan(n_ring)       [grid [expr {[max $halfSources $halfColumns \
+                               [expr {$plan(quad_ring) + 0.265 + $moat + 1.0}]] + $margin}]]
+    set plan(outer)        [grid [max [expr {$halfSinks + $margin}] [expr {$plan(n_ring) + $well_gap}]]]
+    set plan(edge)         [expr {ceil(10.0 * ($plan(outer) + 0.65)) / 10.0}]
+    if {[lindex $plan(connect) end] > $halfSources - 0.5} {
+        error "ota1: MS is too short for the source links"
+    }
+    if {$lResistor / 2.0 + 2.5 > $plan(outer)} {
+        error "ota1: RN1 and RN2 are longer than the sink rows"
     }
 
     # Heights and y positions
 
-    # A tap bar between the middle sink rows keeps every diffusion within
-    # 15 um of a tap (latch-up rule LU.2).
-    set plan(sink_ring_bottom) [expr {$rail / 2.0}]
-    set pitch [expr {$wSink + 0.44 + 0.13 + 0.5}]
-    set bar [expr {$sink_rows / 2}]
-    set plan(sink_rows) {}
-    for {set k 0} {$k < $sink_rows} {incr k} {
-        set y [expr {$plan(sink_ring_bottom) + 0.65 + $wSink / 2.0 + $k * $pitch}]
-        if {$k >= $bar} {set y [expr {$y + 0.7}]}
-        lappend plan(sink_rows) $y
-    }
-    set plan(bar) [expr {[lindex $plan(sink_rows) $bar-1] + $wSink / 2.0 + 0.44 + 0.6}]
+    # Resistor strips from the bottom: dummy, RN2, RN1, dummy
+    set pitchResistor [expr {$wResistor + 0.48}]
+    set plan(resistors) [expr {$rail / 2.0 + $resistor_gap + $wResistor / 2.0 + 1.5 * $pitchResistor}]
+    set plan(bar_low) [expr {$plan(resistors) + 1.5 * $pitchResistor + $wResistor / 2.0 + $resistor_gap}]
 
-    set plan(cascode_n) [expr {[lindex $plan(sink_rows) end] + $wSink / 2.0 + 1.38 + $wCascodeN / 2.0}]
-    set plan(sink_ring_top) [expr {$plan(cascode_n) + $wCascodeN / 2.0 + $margin}]
-    set plan(outn) [expr {$plan(sink_ring_top) + 0.7}]
+    # A tap bar between the sink rows keeps every diffusion within 15 um of a
+    # tap (latch-up rule LU.2).
+    set y0 [expr {$plan(bar_low) + 0.65 + $wSink / 2.0}]
+    set y1 [expr {$y0 + $wSink + 0.44 + 0.13 + 0.5 + 0.7}]
+    set plan(sink_rows) [list $y0 $y1]
+    set plan(bar_mid) [expr {$y0 + $wSink / 2.0 + 0.44 + 0.6}]
+    set plan(cascode_n) [expr {$y1 + $wSink / 2.0 + 1.38 + $wCascodeN / 2.0}]
+    set plan(bar_top) [expr {$plan(cascode_n) + $wCascodeN / 2.0 + $margin}]
+    set plan(outn) [expr {$plan(bar_top) + 0.7}]
     set plan(outp) [expr {$plan(outn) + 0.6}]
-    set plan(source_ring_bottom) [expr {$plan(outp) + 0.7}]
-    set plan(cascode_p) [expr {$plan(source_ring_bottom) + $margin + $wCascodeP / 2.0}]
-    set plan(source) [expr {$plan(cascode_p) + $wCascodeP / 2.0 + 1.42 + $wSource / 2.0}]
-    set plan(source_ring_top) [expr {$plan(source) + $wSource / 2.0 + $margin}]
 
-    set plan(quad_ring_bottom) [expr {$plan(source_ring_top) + $well_gap}]
+    set plan(n_bottom) [expr {$plan(outp) + 0.7}]
+    set plan(cascode_p) [expr {$plan(n_bottom) + $margin + $wCascodeP / 2.0}]
+    set bandLow [expr {$plan(cascode_p) + $wCascodeP / 2.0 + 0.32 + 0.7}]
+    set plan(source_low) [expr {$bandLow + 6 * $track_pitch + 0.45 + $wSource / 2.0}]
+    set plan(source_high) [expr {$plan(source_low) + $wSource + 2 * 0.32 + 0.8}]
+    set bandHigh [expr {$plan(source_high) + $wSource / 2.0 + 0.45 + 6 * $track_pitch}]
+
+    set plan(quad_ring_bottom) [expr {$bandHigh + 1.2}]
     set plan(quad_lower) [expr {$plan(quad_ring_bottom) + 1.0 + $wInput / 2.0}]
     set plan(middle) [expr {$plan(quad_lower) + $wInput / 2.0 + 1.2}]
     set plan(quad_upper) [expr {$plan(middle) + 1.2 + $wInput / 2.0}]
     set plan(quad_ring_top) [expr {$plan(quad_upper) + $wInput / 2.0 + 1.0}]
 
-    set plan(tail_ring_bottom) [expr {$plan(quad_ring_top) + $well_gap}]
-    set plan(tail_cascode) [expr {$plan(tail_ring_bottom) + $margin + $wTailCascode / 2.0}]
+    set plan(tail_cascode) [expr {$plan(quad_ring_top) + $well_gap + $margin + $wTailCascode / 2.0}]
     set plan(tail_source) [expr {$plan(tail_cascode) + $wTailCascode / 2.0 + 1.42 + $wTail / 2.0}]
-    set plan(tail_ring_top) [expr {$plan(tail_source) + $wTail / 2.0 + $margin}]
-    set plan(top) [expr {$plan(tail_ring_top) - 0.3 + $rail}]
+    set plan(n_top) [expr {$plan(tail_source) + $wTail / 2.0 + $margin}]
+    set plan(vdd_low) [expr {$plan(n_top) - 0.3}]
+    set plan(outer_top) [expr {$plan(n_top) + $well_gap}]
 
     foreach key [array names plan] {
-        if {[string is double -strict $plan($key)]} {
+        if {[string is double -strict $plan($key)] && ![string is integer -strict $plan($key)]} {
             set plan($key) [grid $plan($key)]
         }
     }
@@ -363,74 +422,150 @@ proc ota1::draw_rails {} {
     variable plan
     variable rail
     set edge $plan(edge)
-    foreach {y1 y2} [list 0 $rail [expr {$plan(top) - $rail}] $plan(top)] {
-        rect m1 -$edge $y1 $edge $y2
-        rect m2 -$edge $y1 $edge $y2
-        horizontal via1 [expr {($y1 + $y2) / 2.0}] [expr {-$edge + 0.3}] [expr {$edge - 0.3}] 0.26
-    }
+    set inner [expr {$plan(n_ring) + 0.15}]
+    set low $plan(vdd_low)
+    set high [expr {$low + $rail}]
+
+    rect m1 -$edge 0 $edge $rail
+    rect m2 -$edge 0 $edge $rail
+    horizontal via1 [expr {$rail / 2.0}] [expr {-$edge + 0.3}] [expr {$edge - 0.3}] 0.26
+
+    # vdd keeps its metal1 inside the substrate ring
+    rect m1 -$inner $low $inner $high
+    rect m2 -$edge $low $edge $high
+    horizontal via1 [expr {($low + $high) / 2.0}] [expr {-$inner + 0.3}] [expr {$inner - 0.3}] 0.26
 }
 
 # ------------------------------------------------------------------------------
-# Sinks MN1/MN2 and cascodes MC1/MC2
+# Guard rings, wells and tap bars
 # ------------------------------------------------------------------------------
+# The vdd well fills the ntap ring but for a moat round the well of the input
+# pair, which is at tail.
+
+proc ota1::draw_wells {} {
+    variable plan
+    variable moat
+    variable rail
+    set outer $plan(outer)
+    set ring $plan(n_ring)
+
+    ring psub -$outer [expr {$rail / 2.0}] $outer $plan(outer_top) {b r t l}
+
+    set grow 0.265
+    rect nwell [expr {-$ring - $grow}] [expr {$plan(n_bottom) - $grow}] \
+               [expr {$ring + $grow}] [expr {$plan(n_top) + $grow}]
+    set x [expr {$plan(quad_ring) + $grow + $moat}]
+    box values [um -$x] [um [expr {$plan(quad_ring_bottom) - $grow - $moat}]] \
+               [um $x] [um [expr {$plan(quad_ring_top) + $grow + $moat}]]
+    erase nwell
+    ring ntap -$ring $plan(n_bottom) $ring $plan(n_top) {l r t}
+
+    # the top bar carries no metal1, as the outputs cross it
+    set x1 [expr {-$outer + 0.085}]
+    set x2 [expr {$outer - 0.085}]
+    tap_bar $plan(bar_low) $x1 $x2 1
+    tap_bar $plan(bar_mid) $x1 $x2
+    tap_bar $plan(bar_top) $x1 $x2
+}
+
+# ------------------------------------------------------------------------------
+# Sinks MN1/MN2
+# ------------------------------------------------------------------------------
+# Each finger is an island of its own, since the halves share no source or
+# drain net. Row 0 starts with half A and row 1 with half B, so that each
+# half is centred in x. The end islands are dummies tied to vss.
 
 proc ota1::draw_sinks {} {
     variable plan
     variable track
-    variable sink_rows
-    set ring $plan(sink_ring)
-    set xRiser $plan(riser_x)
+    set outer $plan(outer)
+    set last [expr {$plan(islands) - 1}]
+    set offsets {fn 1.8 dn 0.6 dp -0.6 fp -1.8}
+    set ends [dict create fn -$plan(riser_x) fp $plan(riser_x)]
 
-    ring psub -$ring $plan(sink_ring_bottom) $ring $plan(sink_ring_top) {b l r}
-    tap_bar $plan(bar) [expr {-$ring + 0.085}] [expr {$ring - 0.085}]
-
-    # Sink rows in a b b a order
+    foreach key {fn dn dp fp} {set plan(sink_$key) {}}
     set plan(sinks) {}
-    set k 0
-    foreach y $plan(sink_rows) {
-        set dev [mos MN1 $plan(sink_fingers) 1 0 0 $y MN_$k]
-        set offset [min 0.85 [expr {[dict get $dev w] / 2.0 - 0.45}]]
-        dict set dev offset $offset
-        set swap [expr {($k == 0 || $k == $sink_rows - 1) ? 0 : 1}]
-        set fn [list -$xRiser]
-        set fp [list $xRiser]
-        set index 0
-        for {set j 0} {$j <= $plan(sink_fingers)} {incr j} {
-            set x [contact_x $dev $j]
-            if {$j % 2 == 1} {
-                via1 $x $y
-            } elseif {($index + $swap) % 2 == 0} {
-                via1 $x [expr {$y + $offset}]
-                lappend fn $x
-                incr index
-            } else {
-                via1 $x [expr {$y - $offset}]
-                lappend fp $x
-                incr index
+    set plan(cmc_straps) {}
+    foreach y $plan(sink_rows) row {0 1} {
+        set spans [dict create]
+        for {set k 0} {$k <= $last} {incr k} {
+            set x [grid [expr {($k - $last / 2.0) * $plan(sink_pitch)}]]
+            set dev [mos MN1 1 1 0 $x $y MN_${row}_$k]
+            if {$k == 0 || $k == $last} {
+                set side [expr {$k == 0 ? -$outer : $outer}]
+                set inner [contact_x $dev [expr {$k == 0 ? 1 : 0}]]
+                horizontal m1 $y $side $inner 0.4
+                horizontal m1 [gate $dev t] $side [finger_x $dev 0] 0.23
+                continue
             }
+            set half [expr {($k + $row) % 2 ? "n" : "p"}]
+            foreach key [list d$half f$half] j {0 1} {
+                set xc [contact_x $dev $j]
+                via1 $xc [expr {$y + [dict get $offsets $key]}]
+                dict lappend spans $key $xc
+            }
+            lappend plan(sinks) $dev
         }
-        set low [expr {[min {*}$fn {*}$fp] - 0.25}]
-        set high [expr {[max {*}$fn {*}$fp] + 0.25}]
-        horizontal m2 [expr {$y + $offset}] $low $high $track
-        horizontal m2 [expr {$y - $offset}] $low $high $track
-        horizontal m2 $y -$ring $ring $track
-        via1 -$ring $y
-        via1 $ring $y
-        strap $dev t [expr {-$plan(cmc) - 0.15}] [expr {$plan(cmc) + 0.15}]
-        lappend plan(sinks) $dev
-        incr k
+        dict for {key xs} $spans {
+            if {[dict exists $ends $key]} {lappend xs [dict get $ends $key]}
+            set yt [expr {$y + [dict get $offsets $key]}]
+            horizontal m2 $yt [expr {[min {*}$xs] - 0.25}] [expr {[max {*}$xs] + 0.25}] $track
+            lappend plan(sink_$key) $yt
+        }
+
+        set first [lindex $plan(sinks) end-[expr {$last - 2}]]
+        set final [lindex $plan(sinks) end]
+        set reach [expr {[dict get $first l] / 2.0 - 0.02}]
+        strap $first t [expr {[finger_x $first 0] - $reach}] [expr {[finger_x $final 0] + $reach}]
+        lappend plan(cmc_straps) [gate $first t]
     }
 
-    # cmc straps and pin
-    set plan(cmc_y) [gate [lindex $plan(sinks) end] t]
-    set low [gate [lindex $plan(sinks) 0] t]
-    foreach x [list -$plan(cmc) $plan(cmc)] {
-        vertical m1 $x [expr {$low - 0.115}] [expr {$plan(cmc_y) + 0.115}] 0.3
-    }
-    via1 $plan(cmc) $plan(cmc_y)
-    horizontal m2 $plan(cmc_y) $plan(cmc) $plan(edge) $track
+    # cmc on the centre line
+    lassign $plan(cmc_straps) low high
+    via12 0 $low
+    via12 0 $high
+    vertical m3 0 $low $high 0.4
+    set plan(cmc_y) $high
+    horizontal m2 $high 0 $plan(edge) $track
+}
 
-    # MC columns, A and B alternating
+# ------------------------------------------------------------------------------
+# Degeneration resistors RN1/RN2
+# ------------------------------------------------------------------------------
+# Four strips under the sinks; the outer two are dummies on vss. Each
+# resistor has its sink end at its own half's side and its vss end at the
+# other, so that the two are mirror images.
+
+proc ota1::draw_resistors {} {
+    variable plan
+    variable rail
+    variable riser
+    set bank [resistors RN1 4 0 $plan(resistors) RN]
+    set head [dict get $bank head]
+    foreach k {0 1 2 3} {set y$k [strip_y $bank $k]}
+
+    # vss ends, down to the rail and up to the tap bar
+    vertical m1 -$head [expr {$rail - 0.1}] [expr {$y1 + 0.15}] 0.3
+    vertical m1 $head [expr {$rail - 0.1}] [expr {$y0 + 0.15}] 0.3
+    vertical m1 -$head [expr {$y3 - 0.15}] $plan(bar_low) 0.3
+    vertical m1 $head [expr {$y2 - 0.15}] $plan(bar_low) 0.3
+
+    # dn and dp risers to the sink rows
+    foreach x [list -$head $head] y [list $y2 $y1] key {dn dp} {
+        via12 $x $y
+        vertical m3 $x $y [max {*}$plan(sink_$key)] $riser
+        foreach yt $plan(sink_$key) {via2 $x $yt}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Cascodes MC1/MC2
+# ------------------------------------------------------------------------------
+
+proc ota1::draw_cascodes {} {
+    variable plan
+    variable track
+    set xRiser $plan(riser_x)
     set y $plan(cascode_n)
     set drain $plan(drain_n)
     set plan(out_a) {}
@@ -470,8 +605,8 @@ proc ota1::draw_sinks {} {
 # ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
-# Each MQ drain runs straight down on metal1 to its MC drain. The two tap
-# rings between them carry no metal1 on these sides.
+# Each MQ drain runs straight down on metal1 to its MC drain. The tap bar and
+# the ntap ring between them carry no metal1 there.
 
 proc ota1::draw_outputs {} {
     variable plan
@@ -489,17 +624,28 @@ proc ota1::draw_outputs {} {
 }
 
 # ------------------------------------------------------------------------------
-# Sources MS1/MS2 and cascodes MQ1/MQ2
+# Sources MS and cascodes MQ1/MQ2
 # ------------------------------------------------------------------------------
+# Two rows of source units share their vbp gates between them. Each row has
+# a band of tracks on its far side, vdd nearest, and metal3 lines join the
+# bands and take sn and sp down to the MQ sources.
+
+proc ota1::source_net {row j} {
+    variable plan
+    set p [expr {($j - 1) % 6}]
+    if {$j == 0 || $j == $plan(source_fingers) || $p == 0} {
+        return vdd
+    }
+    set half [expr {(($j - 1) / 6 + $row) % 2 ? "p" : "n"}]
+    return s$half[lindex {{} 1 2 {} 2 1} $p]
+}
 
 proc ota1::draw_sources {} {
     variable plan
     variable track
+    variable track_pitch
     variable riser
-    set ring $plan(source_ring)
     set link $plan(link)
-
-    ring nwell -$ring $plan(source_ring_bottom) $ring $plan(source_ring_top) {t}
 
     # MQ columns over the MC drains
     set y $plan(cascode_p)
@@ -516,53 +662,84 @@ proc ota1::draw_sources {} {
         }
     }
     set offset [min 0.45 [expr {[dict get $dev w] / 2.0 - 0.3}]]
-    foreach x $sn {via1 $x [expr {$y + $offset}]}
-    foreach x $sp {via1 $x [expr {$y - $offset}]}
-    horizontal m2 [expr {$y + $offset}] [expr {min(-$link, [lindex $sn 0]) - 0.25}] \
-        [expr {[lindex $sn end] + 0.25}] $track
-    horizontal m2 [expr {$y - $offset}] [expr {[lindex $sp 0] - 0.25}] \
-        [expr {max($link, [lindex $sp end]) + 0.25}] $track
+    set ySn [expr {$y + $offset}]
+    set ySp [expr {$y - $offset}]
+    foreach x $sn {via1 $x $ySn}
+    foreach x $sp {via1 $x $ySp}
+    horizontal m2 $ySn [expr {min(-$link, [lindex $sn 0]) - 0.25}] [expr {[lindex $sn end] + 0.25}] $track
+    horizontal m2 $ySp [expr {[lindex $sp 0] - 0.25}] [expr {max($link, [lindex $sp end]) + 0.25}] $track
     set reach [max $plan(half_columns) [expr {$plan(bias) + 0.3}]]
     strap $dev t -$reach $reach
     set plan(cascode_p_bottom) [edge $dev b]
     set plan(vbpc_low) [gate $dev t]
 
-    # MS as one shared diffusion
-    set ms [mos MS1 [expr {2 * [lindex [size MS1] 3]}] 0 1 0 $plan(source) MS]
-    set bus [expr {$plan(source_ring_top) - 0.3}]
-    set ySn [expr {[edge $ms b] + 0.7}]
-    set ySp [expr {[edge $ms b] + 1.5}]
-    for {set j 1} {$j < [dict get $ms nf]} {incr j 2} {
-        stripe $ms $j [expr {$bus + 0.1}]
+    # MS rows, gates facing
+    set nf $plan(source_fingers)
+    set lower [mos MS1a $nf 1 0 0 $plan(source_low) MS_lower]
+    set upper [mos MS1a $nf 0 1 0 $plan(source_high) MS_upper]
+    set order {vdd sn1 sp1 sn2 sp2 sn sp}
+    set ends [dict create vdd [list -$plan(n_ring) $plan(n_ring)] sn -$link sp $link]
+    foreach net {sn1 sn2} x $plan(connect) {
+        dict set ends $net -$x
+        dict set ends [string map {n p} $net] $x
     }
-    foreach j $plan(source_a) {via1 [contact_x $ms $j] $ySn}
-    foreach j $plan(source_b) {via1 [contact_x $ms $j] $ySp}
-    set half $plan(half_sources)
-    horizontal m2 $ySn [expr {-$half + 0.1}] [expr {[contact_x $ms [lindex $plan(source_a) end]] + 0.25}] $track
-    horizontal m2 $ySp [expr {[contact_x $ms [lindex $plan(source_b) 0]] - 0.25}] [expr {$half - 0.1}] $track
-    strap $ms b [expr {-$half + 0.165}] [expr {$half - 0.165}]
-    set plan(vbp_low) [gate $ms b]
-
-    # sn and sp links
-    foreach {x low high} [list -$link [expr {$y + $offset}] $ySn $link [expr {$y - $offset}] $ySp] {
-        via2 $x $low
-        via2 $x $high
-        vertical m3 $x $low $high $riser
+    foreach dev [list $lower $upper] row {0 1} {
+        set tracks [dict create]
+        foreach net $order {
+            set k [lsearch $order $net]
+            if {$row == 0} {
+                dict set tracks $net [grid [expr {[edge $dev b] - 0.45 - $k * $track_pitch}]]
+            } else {
+                dict set tracks $net [grid [expr {[edge $dev t] + 0.45 + $k * $track_pitch}]]
+            }
+        }
+        set spans [dict create]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set net [source_net $row $j]
+            set yt [dict get $tracks $net]
+            stripe $dev $j $yt
+            via1 [contact_x $dev $j] $yt
+            dict lappend spans $net [contact_x $dev $j]
+        }
+        dict for {net xs} $spans {
+            set xs [concat $xs [dict get $ends $net]]
+            set yt [dict get $tracks $net]
+            horizontal m2 $yt [expr {[min {*}$xs] - 0.25}] [expr {[max {*}$xs] + 0.25}] $track
+        }
+        foreach x [dict get $ends vdd] {
+            via1 $x [dict get $tracks vdd]
+        }
+        set band($row) $tracks
     }
 
-    # vdd bus and side straps
-    set side $plan(side)
-    rect m1 [expr {-$side - 1.0}] $bus [expr {$side + 1.0}] [expr {$plan(source_ring_top) + 0.4}]
-    rect m1 -$side $bus [expr {-$side - 1.0}] $plan(top)
-    rect m1 $side $bus [expr {$side + 1.0}] $plan(top)
+    # Gate strap; the dummies' gates go to the vdd ring
+    set reach [expr {[dict get $lower l] / 2.0 - 0.02}]
+    set low [expr {[gate $lower t] - 0.115}]
+    set high [expr {[gate $upper b] + 0.115}]
+    rect m1 [expr {[finger_x $lower 1] - $reach}] $low [expr {[finger_x $lower [expr {$nf - 2}]] + $reach}] $high
+    rect m1 -$plan(n_ring) $low [expr {[finger_x $lower 0] + $reach}] $high
+    rect m1 [expr {[finger_x $lower [expr {$nf - 1}]] - $reach}] $low $plan(n_ring) $high
+    set plan(vbp_low) [grid [expr {($low + $high) / 2.0}]]
+
+    # Band to band, and sn and sp down to MQ
+    dict for {net x} $ends {
+        if {$net eq "vdd"} {
+            continue
+        }
+        set ys [list [dict get $band(0) $net] [dict get $band(1) $net]]
+        if {$net eq "sn"} {lappend ys $ySn}
+        if {$net eq "sp"} {lappend ys $ySp}
+        vertical m3 $x [min {*}$ys] [max {*}$ys] $riser
+        foreach yt $ys {via2 $x $yt}
+    }
 }
 
 # ------------------------------------------------------------------------------
 # Input quad MP1/MP2
 # ------------------------------------------------------------------------------
 # The upper row holds MP1 then MP2 with gates on top, the lower row MP2 then
-# MP1 with gates below. Each row ends in a dummy finger tied to tail. The tail
-# well has a ring of its own, in metal1 all round.
+# MP1 with gates below. Each row ends in a dummy finger tied to tail. The
+# quad's well is at tail, in a ring of its own with metal1 all round.
 
 proc ota1::draw_quad {} {
     variable plan
@@ -637,12 +814,8 @@ proc ota1::draw_risers {} {
     variable plan
     variable riser
     set x $plan(riser_x)
-    set fn [concat $plan(quad_fn) $plan(cascode_n_fn)]
-    set fp [concat $plan(quad_fp) $plan(cascode_n_fp)]
-    foreach dev $plan(sinks) {
-        lappend fn [expr {[dict get $dev y] + [dict get $dev offset]}]
-        lappend fp [expr {[dict get $dev y] - [dict get $dev offset]}]
-    }
+    set fn [concat $plan(quad_fn) $plan(cascode_n_fn) $plan(sink_fn)]
+    set fp [concat $plan(quad_fp) $plan(cascode_n_fp) $plan(sink_fp)]
     vertical m3 -$x [min {*}$fn] [max {*}$fn] $riser
     vertical m3 $x [min {*}$fp] [max {*}$fp] $riser
     foreach y $fn {via2 -$x $y}
@@ -657,18 +830,15 @@ proc ota1::draw_tail {} {
     variable plan
     variable track
     variable riser
-    variable rail
-    set ring $plan(tail_ring)
     set bias $plan(bias)
     set edge $plan(edge)
 
-    ring nwell -$ring $plan(tail_ring_bottom) $ring $plan(tail_ring_top) {t}
     set cascode [mos MT2 [lindex [size MT2] 3] 1 0 0 $plan(tail_cascode) MT2]
     set source [mos MT1 [lindex [size MT1] 3] 0 1 0 $plan(tail_source) MT1]
     set nfCascode [dict get $cascode nf]
     set nfSource [dict get $source nf]
 
-    # MT2 drains onto the tail ring
+    # MT2 drains onto the quad ring, MT1 sources onto the vdd rail
     for {set j 0} {$j <= $nfCascode} {incr j} {
         if {$j % 2 == 0} {
             stripe $cascode $j $plan(quad_ring_top)
@@ -678,7 +848,7 @@ proc ota1::draw_tail {} {
     }
     for {set j 0} {$j <= $nfSource} {incr j} {
         if {$j % 2 == 1} {
-            stripe $source $j [expr {$plan(top) - $rail + 0.1}]
+            stripe $source $j [expr {$plan(vdd_low) + 0.1}]
         } else {
             via1 [contact_x $source $j] $plan(tail_source)
         }
@@ -712,8 +882,8 @@ proc ota1::draw_ports {} {
     set left [expr {-$plan(edge)}]
     set right $plan(edge)
     set inside 0.5
-    pin vdd 1 inout power  m1 $left [expr {$plan(top) - $rail}] [expr {$left + 0.3}] $plan(top)
-    pin vss 2 inout ground m1 $left 0 [expr {$left + 0.3}] $rail
+    pin vdd 1 inout power  m2 $left $plan(vdd_low) [expr {$left + 0.3}] [expr {$plan(vdd_low) + $rail}]
+    pin vss 2 inout ground m2 $left 0 [expr {$left + 0.3}] $rail
     foreach {name index direction side y} [list \
             inp   3  input   $left   $plan(inp_y) \
             inn   4  input   $right  $plan(inn_y) \
@@ -743,7 +913,10 @@ proc ota1::draw {} {
     set saved [snap]
 
     draw_rails
+    draw_wells
     draw_sinks
+    draw_resistors
+    draw_cascodes
     draw_sources
     draw_outputs
     draw_quad

@@ -107,7 +107,7 @@ def test_missing_subcircuit_or_garbled_coupling_fails():
     case = (CASES / "extracted_integrator.spice").read_text()
     with pytest.raises(RuntimeError, match="no .subckt integrator1"):
         blocks.plate_coupling(case, ["integrator1"], (("sum_p", "outp"),))
-    with pytest.raises(RuntimeError, match="unreadable capacitance"):
+    with pytest.raises(RuntimeError, match="unreadable capacitor line"):
         blocks.plate_coupling(case.replace("Cw2 outp sum_p 3e-13", "Cw2 outp sum_p 0.3pp"), ["integrator"],
                               (("sum_p", "outp"),))
     with pytest.raises(RuntimeError, match="unreadable capacitor line"):
@@ -199,3 +199,11 @@ def test_missing_or_garbled_capacitor_fails(tmp_path, text):
         noise.feedback_factor(tmp_path / "caps.txt")
     with pytest.raises(OSError):
         noise.feedback_factor(tmp_path / "absent.txt")
+
+
+def test_derived_loads_follow_their_printed_formulas():
+    figures = {"loads.x1_pf": 10.0, "loads.x2_pf": 3.0, "loads.sum1_pf": 11.5, "loads.sum2_pf": 2.0,
+               "caps.ci1_pf": 8.0, "caps.cs1_pf": 2.0, "caps.ci2_pf": 1.0, "caps.cs2a_pf": 0.25, "caps.cs2b_pf": 0.5}
+    values = {key: blocks.derived(formula, figures) for key, formula in blocks.DERIVED.items()}
+    assert values == pytest.approx({"loads.load1_pf": 2.0, "loads.load2_pf": 2.0,
+                                    "loads.cp1_pf": 1.5, "loads.cp2_pf": 0.25})

@@ -51,3 +51,11 @@ def test_garbled_capacitor_fails():
     garbled = CASE.replace("Cw9 outn vss 1.2e-13", "Cw9 outn vss twelve")
     with pytest.raises(ValueError):
         extracted_loads.capacitors(garbled, "integrator")
+
+
+def test_values_with_scale_suffixes():
+    suffixed = CASE.replace("Cw9 outn vss 1.2e-13", "Cw9 outn vss 0.12p")
+    assert extracted_loads.capacitors(suffixed, "integrator") == pytest.approx(extracted_loads.capacitors(CASE, "integrator"))
+    assert extracted_loads.value("2.5MEG") == pytest.approx(2.5e6)
+    with pytest.raises(ValueError, match="unreadable value"):
+        extracted_loads.value("0.3pp")

@@ -43,6 +43,11 @@ def test_shorted_dummies_go_and_mim_units_merge():
     assert len(mim) == 1 and mim[0][1:3] == ["outp", "vss"] and mim[0][-2:] == ["mf=2", "m=2"]
 
 
+def test_resistors_stay_and_their_dummies_go():
+    assert instances(merged(), "XR") == [
+        ["XR0", "tail", "vss", "vss", "sky130_fd_pr__res_high_po_0p35", "l=30"]]
+
+
 def test_wiring_capacitance_is_summed_per_pair():
     caps = {tuple(d[1:3]): float(d[3]) for d in instances(merged(), "Cw")}
     assert caps == {("outp", "vss"): pytest.approx(3e-15), ("inp", "tail"): pytest.approx(3e-15)}

@@ -4,7 +4,8 @@
 
 import re
 
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.I)
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def subckt_lines(netlist, cell):
@@ -27,6 +28,14 @@ def subckt_lines(netlist, cell):
     return lines
 
 
+def value(text):
+    """A SPICE number, with its scale suffix if it has one."""
+    match = VALUE.match(text)
+    if not match:
+        raise ValueError(f"unreadable value {text}")
+    return float(match.group(1)) * SCALE[match.group(2) and match.group(2).lower()]
+
+
 def capacitors(netlist, cell):
     """Plain capacitors of a cell as {(net, net): farads}, the pair sorted."""
     pairs = {}
@@ -34,10 +43,10 @@ def capacitors(netlist, cell):
         if not line or line[0] not in "cC":
             continue
         fields = line.split()
-        if len(fields) != 4 or not NUMBER.match(fields[3]):
+        if len(fields) != 4 or not VALUE.match(fields[3]):
             raise ValueError(f"{cell}: unreadable capacitor line: {line}")
         key = tuple(sorted(fields[1:3]))
-        pairs[key] = pairs.get(key, 0.0) + float(fields[3])
+        pairs[key] = pairs.get(key, 0.0) + value(fields[3])
     return pairs
 
 

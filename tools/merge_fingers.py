@@ -15,6 +15,8 @@
 #         with all four terminals on one net are dropped.
 #   MIM   units with the same plates and size become one device with m and
 #         mf = m. Dummy units with both plates on one net are dropped.
+#   R     poly resistors are kept as they are, but for dummies with both
+#         ends on one net.
 #   C     wiring capacitors between the same two nets are summed.
 #
 # Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
@@ -29,7 +31,7 @@ def params(words):
 
 def merge(lines):
     header, footer = [], []
-    mos, mim, wires = {}, {}, {}
+    mos, mim, wires, resistors = {}, {}, {}, []
     for line in lines:
         words = line.split()
         if not words or line.startswith("*"):
@@ -50,6 +52,9 @@ def merge(lines):
             p = params(words[4:])
             key = (top, bottom, model, p["w"], p["l"])
             mim[key] = mim.get(key, 0) + 1
+        elif kind == "X" and "__res_" in words[4]:
+            if words[1] != words[2]:
+                resistors.append(words[1:])
         elif kind == "X":
             drain, gate, source, bulk, model = words[1:6]
             if drain == gate == source == bulk:
@@ -79,6 +84,8 @@ def merge(lines):
                    f"ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g} w={w} l={l} mult={m} m={m}")
     for n, ((top, bottom, model, w, l), m) in enumerate(mim.items()):
         out.append(f"XC{n} {top} {bottom} {model} w={w} l={l} mf={m} m={m}")
+    for n, words in enumerate(resistors):
+        out.append(f"XR{n} {' '.join(words)}")
     for n, ((a, b), c) in enumerate(wires.items()):
         out.append(f"Cw{n} {a} {b} {c:.6g}")
     out.append(footer[0].rstrip())

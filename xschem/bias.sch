@@ -88,12 +88,16 @@ C {devices/lab_pin.sym} 1280 -360 0 0 {name=l48 lab=vbp}
 C {devices/lab_pin.sym} 1320 -390 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1320 -360 0 1 {name=l50 lab=vdd}
 T {W/L 4 x 2/2: four vbp units, 2 uA, so that vbn charges the OTA sinks on cmc in reset within a few us} 1410 -350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MN3 L=2.5 W=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MN3 L=10 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l51 lab=vbn}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l52 lab=vbn}
-C {devices/lab_pin.sym} 1320 -170 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l53 lab=nd3}
+C {sky130_fd_pr/res_high_po.sym} 1320 -80 0 0 {name=R3 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 -110 0 1 {name=l_R3_P lab=nd3}
+C {devices/lab_pin.sym} 1320 -50 0 1 {name=l_R3_M lab=vss}
+C {devices/lab_pin.sym} 1300 -80 0 0 {name=l_R3_B lab=vss}
 C {devices/lab_pin.sym} 1320 -200 0 1 {name=l54 lab=vss}
-T {W/L 4 x 1.5/2.5: diode, four OTA sink units in fingers of the unit's width} 1410 -190 0 0 0.25 0.25 {}
+T {W/L 4 x 6/10: diode, four OTA sink units, each with its 132 kohm unit resistor (33 um of 0.35 um poly for four), so that every sink on vbn is degenerated alike} 1410 -190 0 0 0.25 0.25 {}
 T {vbnc} 2060 -440 0 0 0.35 0.35 {}
 T {Both triode drops rise with absolute temperature, as the saturation voltage of the OTA devices does} 2060 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -360 0 0 {name=MP4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -108,16 +112,20 @@ C {devices/lab_pin.sym} 2080 -200 0 0 {name=l60 lab=vbnc}
 C {devices/lab_pin.sym} 2120 -170 0 1 {name=l61 lab=nc1}
 C {devices/lab_pin.sym} 2120 -200 0 1 {name=l62 lab=vss}
 T {W/L 1/1: replica of the OTA cascode} 2210 -190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -40 0 0 {name=MN5a L=7 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -40 0 0 {name=MN5a L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -70 0 1 {name=l63 lab=nc1}
 C {devices/lab_pin.sym} 2080 -40 0 0 {name=l64 lab=vbnc}
 C {devices/lab_pin.sym} 2120 -10 0 1 {name=l65 lab=nc2}
 C {devices/lab_pin.sym} 2120 -40 0 1 {name=l66 lab=vss}
-T {2 x W/L 0.42/7 in triode: 0.20 V across the OTA sinks at tt, 0.26 V at ff_hot} 2210 -30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 120 0 0 {name=MN5b L=7 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 x W/L 0.42/5 in triode over 264 um of poly at 0.25 uA: the drop of the sinks' resistors plus 0.2 V across the sinks} 2210 -30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 120 0 0 {name=MN5b L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 90 0 1 {name=l67 lab=nc2}
 C {devices/lab_pin.sym} 2080 120 0 0 {name=l68 lab=vbnc}
-C {devices/lab_pin.sym} 2120 150 0 1 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 2120 150 0 1 {name=l69 lab=nc3}
+C {sky130_fd_pr/res_high_po.sym} 2120 240 0 0 {name=R5 W=0.35 L=264 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2120 210 0 1 {name=l_R5_P lab=nc3}
+C {devices/lab_pin.sym} 2120 270 0 1 {name=l_R5_M lab=vss}
+C {devices/lab_pin.sym} 2100 240 0 0 {name=l_R5_B lab=vss}
 C {devices/lab_pin.sym} 2120 120 0 1 {name=l70 lab=vss}
 T {vbpc} 2860 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -360 0 0 {name=MP6 L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -132,12 +140,16 @@ C {devices/lab_pin.sym} 2880 -200 0 0 {name=l76 lab=vbpc}
 C {devices/lab_pin.sym} 2920 -230 0 1 {name=l77 lab=pc1}
 C {devices/lab_pin.sym} 2920 -200 0 1 {name=l78 lab=vdd}
 T {W/L 2/1: replica of the OTA cascode} 3010 -190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -40 0 0 {name=MN6 L=2.5 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -40 0 0 {name=MN6 L=10 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -70 0 1 {name=l79 lab=vbpc}
 C {devices/lab_pin.sym} 2880 -40 0 0 {name=l80 lab=vbn}
-C {devices/lab_pin.sym} 2920 -10 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 2920 -10 0 1 {name=l81 lab=nd6}
+C {sky130_fd_pr/res_high_po.sym} 2920 80 0 0 {name=R6 W=0.35 L=264 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2920 50 0 1 {name=l_R6_P lab=nd6}
+C {devices/lab_pin.sym} 2920 110 0 1 {name=l_R6_M lab=vss}
+C {devices/lab_pin.sym} 2900 80 0 0 {name=l_R6_B lab=vss}
 C {devices/lab_pin.sym} 2920 -40 0 1 {name=l82 lab=vss}
-T {W/L 0.75/2.5: 0.25 uA from vbn} 3010 -30 0 0 0.25 0.25 {}
+T {W/L 3/10 over 264 um of poly: half a sink unit, 0.25 uA from vbn} 3010 -30 0 0 0.25 0.25 {}
 T {vcmi} 3660 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 -360 0 0 {name=MP7 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3720 -330 0 1 {name=l83 lab=nref}

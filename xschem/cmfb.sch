@@ -7,6 +7,7 @@ E {}
 T {cmfb.sch -- switched-capacitor common-mode feedback} -400 -380 0 0 0.5 0.5 {}
 T {p1: refresh capacitors across output and cmc, p2: recharged to vcm and vbn} -400 -340 0 0 0.3 0.3 {}
 T {in the integrating phase (p2) each output sees only the sense capacitor} -400 -320 0 0 0.3 0.3 {}
+T {top plates on cmc and on rcn/rcp: the bottom plates' coupling to the substrate lands on driven nodes} -400 -300 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -250 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -230 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -210 0 0 {name=p3 lab=outp}
@@ -19,18 +20,18 @@ C {devices/ipin.sym} -400 -90 0 0 {name=p9 lab=p1b}
 C {devices/ipin.sym} -400 -70 0 0 {name=p10 lab=p2}
 C {devices/ipin.sym} -400 -50 0 0 {name=p11 lab=p2b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=CSN model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -130 0 0 {name=l_CSN_c0 lab=outn}
-C {devices/lab_pin.sym} 0 -70 0 0 {name=l_CSN_c1 lab=cmc}
+C {devices/lab_pin.sym} 0 -130 0 0 {name=l_CSN_c0 lab=cmc}
+C {devices/lab_pin.sym} 0 -70 0 0 {name=l_CSN_c1 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=CSP model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -130 0 0 {name=l_CSP_c0 lab=outp}
-C {devices/lab_pin.sym} 200 -70 0 0 {name=l_CSP_c1 lab=cmc}
+C {devices/lab_pin.sym} 200 -130 0 0 {name=l_CSP_c0 lab=cmc}
+C {devices/lab_pin.sym} 200 -70 0 0 {name=l_CSP_c1 lab=outp}
 T {0.2 pF sense: output load within budget} 240 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=CRN model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 70 0 0 {name=l_CRN_c0 lab=rn}
-C {devices/lab_pin.sym} 0 130 0 0 {name=l_CRN_c1 lab=rcn}
+C {devices/lab_pin.sym} 0 70 0 0 {name=l_CRN_c0 lab=rcn}
+C {devices/lab_pin.sym} 0 130 0 0 {name=l_CRN_c1 lab=rn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CRP model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 70 0 0 {name=l_CRP_c0 lab=rp}
-C {devices/lab_pin.sym} 200 130 0 0 {name=l_CRP_c1 lab=rcp}
+C {devices/lab_pin.sym} 200 70 0 0 {name=l_CRP_c0 lab=rcp}
+C {devices/lab_pin.sym} 200 130 0 0 {name=l_CRP_c1 lab=rp}
 T {0.1 pF refresh: one third of the error per cycle} 240 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -300 0 0 {name=MANN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -330 0 0 {name=l_MANN_D lab=rn}

@@ -73,14 +73,22 @@ C {devices/lab_pin.sym} 1180 60 0 1 {name=l_MC1_G lab=vbnc}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l_MC1_S lab=fn}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l_MC1_B lab=vss}
 T {one vbnc unit} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MN2 L=2.5 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MN2 L=10 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l_MN2_D lab=fp}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l_MN2_G lab=cmc}
-C {devices/lab_pin.sym} 1020 230 0 0 {name=l_MN2_S lab=vss}
+C {devices/lab_pin.sym} 1020 230 0 0 {name=l_MN2_S lab=dp}
+C {sky130_fd_pr/res_high_po.sym} 1020 330 0 0 {name=RN2 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l_RN2_P lab=dp}
+C {devices/lab_pin.sym} 1020 360 0 0 {name=l_RN2_M lab=vss}
+C {devices/lab_pin.sym} 1000 330 0 1 {name=l_RN2_B lab=vss}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l_MN2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MN1 L=2.5 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MN1 L=10 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l_MN1_D lab=fn}
 C {devices/lab_pin.sym} 1180 200 0 1 {name=l_MN1_G lab=cmc}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l_MN1_S lab=vss}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l_MN1_S lab=dn}
+C {sky130_fd_pr/res_high_po.sym} 1220 330 0 0 {name=RN1 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l_RN1_P lab=dn}
+C {devices/lab_pin.sym} 1220 360 0 0 {name=l_RN1_M lab=vss}
+C {devices/lab_pin.sym} 1200 330 0 1 {name=l_RN1_B lab=vss}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l_MN1_B lab=vss}
-T {2 vbn units, 1 uA} 1260 180 0 0 0.2 0.2 {}
+T {2 vbn units of 6/10 over their unit resistors (66 um of 0.35 um poly), 1 uA} 1260 180 0 0 0.2 0.2 {}
