@@ -181,13 +181,17 @@ def run_logged(command, log, environment=None):
         raise SystemExit(f"{command[0]} failed, see {log}\n{tail}")
 
 
-def corner_timing(work, corner, libraries):
-    log = work / f"timing_{corner}.log"
-    environment = dict(os.environ, RESULTS_DIR=str(work / "results" / STAGES),
-                       CORNER_LIBS=" ".join(libraries))
-    run_logged(["openroad", "-no_init", "-threads", "1", "-exit",
-                str(ROOT / "flow/corner_timing.tcl")], log, environment)
+def corner_run(script, log, results, libraries, **variables):
+    """One OpenROAD script on the routed design, with one corner's Liberty views."""
+    environment = dict(os.environ, RESULTS_DIR=str(results), CORNER_LIBS=" ".join(libraries),
+                       **variables)
+    run_logged(["openroad", "-no_init", "-threads", "1", "-exit", str(script)], log, environment)
     return log
+
+
+def corner_timing(work, corner, libraries):
+    return corner_run(ROOT / "flow/corner_timing.tcl", work / f"timing_{corner}.log",
+                      work / "results" / STAGES, libraries)
 
 
 def read(path):

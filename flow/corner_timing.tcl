@@ -1,5 +1,5 @@
 # ==============================================================================
-# corner_timing.tcl : routed dsm_ctrl timed at one corner alone
+# corner_timing.tcl : a routed design timed at one corner alone
 # ==============================================================================
 
 read_db   $::env(RESULTS_DIR)/6_final.odb

@@ -1,6 +1,6 @@
 #!/bin/sh
 # ==============================================================================
-# run.sh : dsm_ctrl through the OpenROAD flow, routed and reported
+# run.sh : a design through the OpenROAD flow, routed and reported
 # ==============================================================================
 
 set -eu
@@ -13,12 +13,14 @@ if [ "${1:-}" = "--check" ]; then
     exit 0
 fi
 
+# WORK and CONFIG: dsm_ctrl in build/flow unless given
 work=$(realpath -m "${1:-$root/build/flow}")
+config=$(realpath "${2:-$root/flow/config.mk}")
 mkdir -p "$work"
 cd "$work"
 
 # Yosys's abc hangs where TERM is unset or TMPDIR is long.
 export TERM=xterm TMPDIR=/tmp
 
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" \
     PROJECT_ROOT="$root" WORK_HOME="$work" NUM_CORES=1 finish
