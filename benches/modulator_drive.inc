@@ -2,7 +2,7 @@
 * modulator_drive.inc : bench sources and the modulator under test
 * ==============================================================================
 * The caller sets .param level, the differential input in FS, and .param
-* long_record, 1 for the long sine records and 0 otherwise, and includes
+* long_record, 1 for the long record on the kit cells and 0 otherwise, and includes
 * dsm_ctrl from its kit cells (build/rtl/dsm_ctrl.spice) or from its RTL
 * (build/rtl/dsm_ctrl_cosim.spice).
 
@@ -21,7 +21,7 @@
 * tolerances (design failures, section 2.11). Device bypass is left off:
 * with bypass=1 the flip-flops of the settling count dropped to zero in one
 * timepoint ahead of a clock edge (design failures, section 2.16).
-* The long records run at reltol=3e-4, since at the default 1e-3 the
+* The long record runs at reltol=3e-4, since at the default 1e-3 the
 * flip-flops were still mis-solved past about 1100 cycles (design failures,
 * section 2.11). The shorter decks keep the default.
 .option klu rshunt=1e12 reltol={long_record ? 3e-4 : 1e-3}

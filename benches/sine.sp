@@ -4,11 +4,15 @@
 * ==============================================================================
 
 .param level = 0
-.param long_record = 1
+.param long_record = 0
 
 * The spectrum does not depend on dsm_ctrl's transistors, so it runs from
 * its RTL at half the CPU (datasheet, section 6.4); the long record keeps
-* the kit cells, whose solver events it watches for.
+* the kit cells, whose solver events it watches for. The long record's
+* reltol=3e-4 is for the kit flip-flops, which the RTL replaces; at 3e-4
+* ngspice stepped back behind d_cosim 2047 times in this record (design
+* failures, section 2.27), so it runs at the default 1e-3 of the transfer
+* and offset runs, which also take the RTL.
 .include $ROOT/build/rtl/dsm_ctrl_cosim.spice
 .include $ROOT/benches/modulator_drive.inc
 
