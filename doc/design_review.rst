@@ -281,7 +281,12 @@ The findings of the reviews are given in the following table. Those marked
      - medium
      - Ratios that follow the bias units at every corner, and the CMFB
        capacitors turned with the top plate on the sensitive node.
-     - Not built yet (listed in signoff/pending).
+     - The ota1 bench prints the branch, sink and tail currents and the
+       output common-mode error at every corner (``benches/branches.py``,
+       ``tests/test_branches.py``), held by the project row ota1_cm_error
+       at 10 mV. The tail, sources and sinks are now 10, 6 and 11 bias
+       units, and the CMFB capacitors have their top plates on cmc and on
+       the refresh nodes (design failures, section 1.13).
    * - R20
      - The drawn integrator has no substrate guard ring between the switch
        banks and clock channel and ota1, and the sinks and sources have no
@@ -289,7 +294,9 @@ The findings of the reviews are given in the following table. Those marked
      - medium
      - A tap ring to vss around ota1, an nwell ring to vdd and end dummies,
        with LVS still matching.
-     - Not built yet (listed in signoff/pending).
+     - ``signoff run signoff/integrator1.toml``: DRC and LVS of the redrawn
+       ota1 and integrator1, their extraction and the step bench's settling
+       row on it, and the planted layout fault refused by LVS.
    * - R21
      - The flow re-synthesises the RTL in place of the netlist that the
        whole-circuit runs simulate, reports two unannotated drivers
@@ -331,7 +338,11 @@ The findings of the reviews are given in the following table. Those marked
        25-bit word wraps a positive overload to the negative end.
      - medium
      - A 26-bit word for the sinc3 decimator.
-     - Not built yet (the decimator is listed in signoff/pending).
+     - ``tests/test_sinc3.py``: all ones and all zeros give +R^3 and -R^3
+       at R = 64, 128 and 256, through the equations and the register
+       model; the decimator's Icarus bench holds the RTL and its netlist to
+       the model's words on the overload case at every R
+       (``tests/cases/sinc3_overload.txt``).
    * - R24
      - With sinks equal to the tail, the branch on the steered side of a
        folded cascode carries nothing when the largest step steers the
@@ -339,7 +350,14 @@ The findings of the reviews are given in the following table. Those marked
      - medium
      - Sinks at 1.1 times the tail (5.5 uA at tt), so a fully steered
        branch keeps 10% of the tail.
-     - Not built yet (listed in signoff/pending).
+     - The ota1 bench prints the lowest branch current over the steady
+       step's integrating phase (project row ota1_branch_min, 10% of the
+       tail). The sinks now carry 1.09 times the tail, but the row is
+       still missed: the tail node's capacitance discharges through the
+       steered device while the kick moves the inputs, so the branch
+       stays cut off for about 100 to 300 ns even with sinks at 1.2 times
+       the tail (design failures, section 1.14; listed in
+       signoff/pending).
    * - R25
      - With 0.41 dB a seed, a mean of 8 seeds has a standard deviation of
        0.145 dB, and a 0.3 dB bound between two disjoint sets fails one
@@ -357,7 +375,10 @@ The findings of the reviews are given in the following table. Those marked
      - The aims restated: about 7 uV at tt for ota1's sampled white and
        in-band noise together, cut by the excess noise factor and the
        pair's area, not the current.
-     - Not built yet (listed in signoff/pending).
+     - The noise bench prints each device group's share of the white and
+       in-band noise at every corner (``benches/noise_devices.py``,
+       ``tests/test_noise_devices.py``), and the datasheet gives the
+       figure of merit from the CI run (design failures, section 1.12).
 
 
 2. Findings while building

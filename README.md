@@ -14,12 +14,15 @@ capacitor ratio. Full scale (FS) is the bench reference, 0.9 V differential.
              vrefp vrefn vcm                 vrefp vrefn vcm
                 |    |    |                     |    |    |
  inp, inn --> integrator1 ----- x1 -------> integrator2 ----- x2 --> comparator --- y ---> dsm_ctrl --> dout, valid
-              ota1, cmfb, Cs1 2 pF,        ota2, cmfb, Cs2a,          StrongARM,    |     (kit cells)
-              Ci1 8 pF, tgate switches     Cs2b, Ci2, switches        SR latch      |
-                ^                             ^                                     |
- clk ------> clkgen (kit cells): p1 p1d p2 p2d and complements, dp dn = p2d gated by y and not y
+              ota1, cmfb, Cs1 2 pF,        ota2, cmfb, Cs2a,          StrongARM,    |     (kit cells)      |
+              Ci1 8 pF, tgate switches     Cs2b, Ci2, switches        SR latch      |                      v
+                ^                             ^                                     |     ratio --> sinc3 decimator --> word (26 bits),
+ clk ------> clkgen (kit cells): p1 p1d p2 p2d and complements, dp dn = p2d gated by y and not y         R = 64, 128, 256     word_valid
  bias (constant-gm, start-up): vbp vbpc vbnc vbn vcmi to both integrators
 ```
+
+The sinc3 decimator (`rtl/sinc3.sv`) is logic of its own beside the IP:
+it turns dout into 26-bit words at 4, 2 or 1 kHz (datasheet, section 9).
 
 The ports of the IP are listed in the following table.
 
@@ -38,7 +41,7 @@ The ports of the IP are listed in the following table.
 
 The results below were printed by the sign-off run
 `signoff run signoff/modulator.toml` inside `.ci/run` on a fresh clone of
-commit a819c7b, which ended on 2026-12-25 at 05:41 UTC, with the first
+commit 5fbca00, which ended on 2026-12-25 at 11:43 UTC, with the first
 integrator simulated from its extraction with the parallel fingers merged
 wherever a bench holds it. The datasheet (`doc/datasheet.rst`) gives the
 source of each figure, the loop model's parameters and error budget, the
@@ -47,42 +50,49 @@ listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Decoded level at +0.5 FS, error (agreement's record) | within 1.5% FS | 0.000% | 0.000% | 0.000% | integrator1 extracted |
+| Decoded level at +0.5 FS, error (agreement's record) | within 1.5% FS | 0.000% | 0.048% | 0.000% | integrator1 extracted |
 | Decoded levels at -0.7, 0, +0.7 FS, worst error | 1.5% FS at tt | 0.048% | | | integrator1 extracted |
-| Total power (agreement's record) | 36 uW at tt | 31.0 uW | 20.2 uW | 49.4 uW | integrator1 extracted |
-| In-band input noise, 1 to 500 Hz (estimate from .noise) | 20 uVrms | 13.3 uV | 11.3 uV | 15.8 uV | integrator1 extracted |
-| ota1 DC gain, integrating phase | 60 dB | 76.3 dB | 75.1 dB | 76.3 dB | ota1 extracted |
-| ota1 gain, outputs at vcm +/- 0.4 V | 70 dB | 74.5 dB | 73.8 dB | 71.4 dB | ota1 extracted |
-| ota1 phase margin, phase 2 / phase 1 | 60 deg | 89.1 / 78.2 | 89.4 / 79.7 | 89.0 / 78.1 | ota1 extracted |
-| ota1 common-mode phase margin, phase 2 / phase 1 | 60 deg | 87.0 / 82.3 | 87.0 / 82.9 | 87.2 / 82.9 | ota1 extracted |
-| ota2 phase margin, phase 2 / phase 1 | 60 deg | 89.8 / 89.2 | 90.0 / 89.5 | 89.7 / 89.0 | schematic |
-| ota2 common-mode phase margin, phase 2 / phase 1 | 60 deg | 87.7 / 83.6 | 88.2 / 82.6 | 87.8 / 84.4 | schematic |
-| Bias start-up after 1.71 V, modulator in reset as the load | 20 us | 7.24 us | 9.75 us | 4.19 us | integrator1 extracted |
+| Total power (agreement's record) | 36 uW at tt | 32.8 uW | 22.3 uW | 50.0 uW | integrator1 extracted |
+| In-band input noise, 1 to 500 Hz (estimate from .noise) | 20 uVrms | 9.27 uV | 8.01 uV | 11.05 uV | integrator1 extracted |
+| ota1 DC gain, integrating phase | 60 dB | 75.9 dB | 73.9 dB | 76.7 dB | ota1 extracted |
+| ota1 gain, outputs at vcm +/- 0.4 V | 70 dB | 73.8 dB | 71.8 dB | 71.0 dB | ota1 extracted |
+| ota1 lowest branch current in the largest step, share of the tail (project row) | 10% | 0% | 0% | 1.8% | ota1 and integrator1 extracted, missed |
+| ota1 output common mode from vcm (project row) | 10 mV | 0.35 mV | -2.33 mV | 3.37 mV | ota1 extracted |
+| ota1 phase margin, phase 2 / phase 1 | 60 deg | 83.3 / 71.9 | 85.4 / 75.2 | 81.9 / 70.5 | ota1 extracted |
+| ota1 common-mode phase margin, phase 2 / phase 1 | 60 deg | 86.7 / 82.9 | 86.6 / 82.8 | 86.9 / 83.7 | ota1 extracted |
+| ota2 phase margin, phase 2 / phase 1 | 60 deg | 84.6 / 79.7 | 84.8 / 79.7 | 85.0 / 80.5 | schematic |
+| ota2 common-mode phase margin, phase 2 / phase 1 | 60 deg | 82.6 / 75.0 | 82.4 / 73.7 | 83.1 / 76.5 | schematic |
+| Bias start-up after 1.71 V, modulator in reset as the load | 20 us | 7.17 us | 11.05 us | 4.05 us | integrator1 extracted |
 | Clock non-overlap gap | 2 ns | 2.81 ns | 3.78 ns | 2.43 ns | schematic |
 | Delayed-phase fall | 1 ns | 1.53 ns | 2.12 ns | 1.31 ns | schematic |
-| Offset spread at zero input, 8 mismatch samples | reported | 0.15% FS | | | integrator1 extracted |
+| Offset spread at zero input, 8 mismatch samples | reported | 0.24% FS | | | integrator1 extracted |
 | Comparator offset spread, 30 samples | reported | 10.0 mV | | | schematic |
-| ota1 offset spread in integrator1, 30 samples | reported | 1.66 mV | | | integrator1 extracted |
-| Step settling, summing node at p2 fall (integrator1.toml) | 1.8 mV | 0.124 mV | 0.202 mV | 0.171 mV | integrator1 extracted |
-| SNDR, -3 dBFS, worst of three tones, power mean of 40 seeds | 84 dB; 90 dB at tt (stretch) | 89.80 dB | 90.98 dB | 88.53 dB | model from block runs |
-| Model against transistors, level at +0.5 FS | 0.5% FS | 0.000% | 0.000% | -0.048% | model, integrator1 extracted |
-| Model stepped from the transistors' states | 5% | 0.127% | 0.111% | 0.141% | model, integrator1 extracted |
+| ota1 offset spread in integrator1, 30 samples | reported | 1.77 mV | | | integrator1 extracted |
+| Step settling, summing node at p2 fall (integrator1.toml) | 1.8 mV | 0.066 mV | 0.130 mV | 0.166 mV | integrator1 extracted |
+| SNDR, -3 dBFS, worst of three tones, power mean of 40 seeds | 84 dB; 90 dB at tt (stretch) | 92.24 dB | 93.17 dB | 91.34 dB | model from block runs |
+| Model against transistors, level at +0.5 FS | 0.5% FS | 0.000% | -0.048% | 0.000% | model, integrator1 extracted |
+| Model stepped from the transistors' states | 5% | 0.159% | 0.144% | 0.164% | model, integrator1 extracted |
 | Logic bench: failures / checks; unknown outputs after reset | 0 / at least 1; 0 | 0 / 89734; 0 | | | Icarus |
 | Routed logic: violations, derate, worst setup / hold slack | 0, 5%, 0 ns | 0, 5%, 10.09 / 0.12 ns | | | OpenROAD, slow and fast |
+| Decimator bench: failures / checks; unknown outputs after reset (project rows) | 0 / at least 1; 0 | 0 / 73222; 0 | | | Icarus, RTL and netlist |
+| Routed decimator: violations, derate, worst setup / hold slack (project rows) | 0, 5%, 0 ns | 0, 5%, 497.66 / 0.20 ns | | | OpenROAD, slow and fast |
 
 signoff prints these rows as met on the schematic, because every bench
 also holds blocks that are not drawn. The verdict of that run is
-SIGNOFF PASS: all 29 rows are met and the three planted faults are caught.
-The stretch row of the SNDR at tt is printed as missed (89.80 against
-90 dB, a spread of 0.46 dB a seed) and gates nothing. `signoff/pending`
-holds the open items of the project's own, listed in section 5.
+SIGNOFF OPEN: every row of the specification is met, the stretch SNDR at tt
+among them (92.24 dB as the power mean of 40 noise seeds, a figure of merit
+of 164.1 dB at 32.8 uW), and the four planted faults are caught. The one
+row missed is the project's own branch row, the lowest current of ota1's
+steered branch during the largest step, which stays listed in
+`signoff/pending` with its three attempts (section 5).
 `signoff run signoff/integrator1.toml` ends SIGNOFF PASS, with no DRC
 error, an LVS match of integrator1 and ota1, its settling row met and the
 planted layout fault caught. The planted faults of the modulator's
-configuration are a bias start-up slip (1150 us at tt and ss_cold, 160 us
-at ff_hot), a ten times longer tail in ota2 that the model's SNDR row
-catches at every corner (68.07, 62.77 and 78.69 dB at tt, ss_cold and
-ff_hot), and valid one cycle early in dsm_ctrl. The usable input range is
+configuration are a bias start-up slip, a ten times longer tail in ota2
+that the model's SNDR row catches at every corner, valid one cycle early in
+dsm_ctrl, and the decimator's first comb fed from the third integrator's
+register instead of its new value, which its bench reads as 15490 failed
+checks. The usable input range is
 +/-0.9 FS for DC and -1 dBFS for a sine (model, datasheet section 7.4).
 
 ## 3. Use
@@ -111,8 +121,8 @@ The tests run as CI runs them with:
 sine record at reltol=3e-4 and rshunt=1e12 on dsm_ctrl's kit cells, about
 2 h 15 min of CPU), `make sine-tt` (a -3 dBFS sine on bin 2 of a 4096-cycle
 record at tt at the long record's reltol on dsm_ctrl's RTL, set beside the
-model at the same tone with its noise off, an estimated three and a half
-hours on one core), `make profile-tt` (the cost of a whole-circuit run and
+model at the same tone with its noise off, 3 h 36 min of CPU on one
+core, refused so far for the time reversals of its RTL co-simulation), `make profile-tt` (the cost of a whole-circuit run and
 its parts), `make bench-times` (the wall time of each bench run of the last
 sign-off run), `make crossings` (block benches at the corner crossings) and
 `make plots`
@@ -129,11 +139,16 @@ KLayout, Yosys, Icarus Verilog, OpenROAD with its flow scripts under
 under `$PDK_ROOT`, and Python 3 with NumPy, SciPy and pytest. `.ci/run`
 checks each of them first. `make plots` also needs Matplotlib.
 
-The run of section 2 (`.ci/run` on a fresh clone of commit a819c7b, ending
-2026-12-25 at 05:41 UTC, on eight cores, with one long record beside it)
-took 28 min 48 s, within the 30 minutes that CI aims at: the build and
-tests 58 s, integrator1's configuration 107 s, the modulator's sign-off
-1564 s, of which the planted faults took 202 s. It holds fourteen
+The run of section 2 (`.ci/run` on a fresh clone of commit 5fbca00, ending
+2026-12-25 at 11:43 UTC, on eight cores) took 36 min 48 s, over the 30
+minutes that CI aims at: the build and tests 72 s, integrator1's
+configuration 153 s, the modulator's sign-off 1983 s, of which the planted
+faults took 263 s. The decimator's bench and flow (9 s and 269 s) started
+only after the mismatch samples, 1447 s into the modulator's run, and so
+lengthened its end. The same analog design without the decimator took 28
+min 29 s (commit ac4c80f) and 35 min 55 s (commit 47b5765) with the
+transistor sine record beside it and the same figures (datasheet, section
+6.4). It holds fourteen
 whole-circuit runs of 198 cycles: the agreement at three corners on
 dsm_ctrl's kit cells, which also gives the decoded level and the power, and
 the transfer levels and eight offset samples on its RTL in d_cosim, which
@@ -145,14 +160,14 @@ design failures, section 2.24.
 ## 5. Open items
 
 Everything not met or not built is listed in `signoff/pending`, which CI
-prints: ota1's gain over its swing at 1.71 V and 125 C (68.3 and 66.6 dB
-against 70 dB), the stretch SNDR at tt
-(89.80 dB against 90 dB as a mean over 40 seeds), and the findings of the
-design review not built yet (design review, R19, R20, R23, R24 and R26). No
-transistor-level record of the -3 dBFS sine stands beside the model yet,
-because one cost about 7 hours of CPU with dsm_ctrl on its kit cells; the
-record now runs dsm_ctrl from its RTL, at about half the CPU, and has not
-been run that way (`make sine-tt`, datasheet section 6.5).
+prints: ota1's gain over its swing at 1.71 V and 125 C (65.8 and 63.6 dB
+against 70 dB after four attempts), the lowest branch current of ota1
+during the largest step (0% of the tail at tt against 10%, because the tail
+node discharges through the steered device while the kick moves the
+inputs), and the transistor-level record of the -3 dBFS sine beside the
+model (`make sine-tt`, datasheet section 6.5), whose one finished run
+signoff refused for 2047 time reversals of the RTL co-simulation at
+reltol=3e-4.
 
 ## 6. Repository
 
@@ -161,12 +176,12 @@ been run that way (`make sine-tt`, datasheet section 6.5).
 | xschem/ | leaf schematics and symbols |
 | spice/ | integrators, their switch and capacitor networks, and top level |
 | layout/ | Magic script of the first integrator and its ota1 cell |
-| rtl/ | dsm_ctrl |
-| tb/ | Icarus benches of dsm_ctrl |
+| rtl/ | dsm_ctrl and the sinc3 decimator |
+| tb/ | Icarus benches of dsm_ctrl and the sinc3 decimator |
 | flow/ | synthesis script, OpenROAD flow settings and constraints |
 | benches/ | ngspice decks and the scripts that run and read them |
-| tools/ | build tools that the Makefile runs: gate netlist to SPICE, finger merging, extracted wiring loads, bench times of a sign-off run |
-| model/ | decoder, loop model with its error terms, spectrum, error budget, agreement, noise arithmetic |
+| tools/ | build tools that the Makefile runs: gate netlist to SPICE, finger merging, extracted wiring loads, bench times of a sign-off run, and the decimator's case writer and figures |
+| model/ | decoder, loop model with its error terms, spectrum, error budget, agreement, noise arithmetic, bit-exact sinc3 decimator |
 | tests/ | pytest tests and their cases |
 | signoff/ | sign-off configuration, the lock's copy, pending list |
 | doc/ | datasheet, design review, design failures, plots and the scripts that draw them |
