@@ -44,7 +44,7 @@ NOISE = ["ota_band_uvrms", "ota_sampled_white_uvrms", "ktc_uvrms", "white_nv", "
 
 # the run behind each group of figures
 RUNS = {
-    "ota1":          "benches/ota1.py",
+    "ota1":          "benches/ota1.py --no-step",
     "ota2":          "benches/ota2.sp",
     "step":          "benches/step.sp",
     "tail":          "benches/ota_tail.sp",
@@ -138,10 +138,10 @@ def check_log(text, where):
         raise RuntimeError(f"{where}: '{text[start:end if end >= 0 else None].strip()}'")
 
 
-def spice(folder, where):
-    """ngspice on run.sp in `folder`, its log checked."""
-    text = run(["ngspice", "-b", "run.sp"], folder, "run.log")
-    check_log(text, f"{where}, see {folder / 'run.log'}")
+def spice(folder, where, deck="run.sp", log="run.log"):
+    """ngspice on a deck in `folder`, its log checked."""
+    text = run(["ngspice", "-b", deck], folder, log)
+    check_log(text, f"{where}, see {folder / log}")
     return text
 
 
@@ -159,8 +159,8 @@ def deck_figures(work, name, entry=None):
 def command_figures(work, name, wanted):
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    options = ["--no-step"] if name == "ota1" else []
-    text = run([sys.executable, str(ROOT / RUNS[name]), *options], folder, "bench.log")
+    script, *options = RUNS[name].split()
+    text = run([sys.executable, str(ROOT / script), *options], folder, "bench.log")
     return {f"{name}.{key}": value for key, value in figures_of(text, wanted, name).items()}
 
 

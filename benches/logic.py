@@ -26,14 +26,13 @@ RTL = ROOT / "rtl/dsm_ctrl.sv"
 SYNTH_SCRIPT = ROOT / "flow/synth.ys"
 BENCH_TB = ROOT / "tb/dsm_ctrl_tb.sv"
 RESET_TB = ROOT / "tb/dsm_ctrl_reset_tb.sv"
-
-# the paths of flow/synth.ys that the copy moves into the run folder
-SYNTH_PATHS = ("rtl/dsm_ctrl.sv", "build/lib/tt.lib", "build/rtl/dsm_ctrl.v")
+TB_INCLUDES = ROOT / "tb"         # the files that the benches include
 
 BENCH_FIGURES = ("failures", "checks")
 RESET_FIGURES = ("unknown_before_reset", "unknown_outputs")
 RESET_OUTPUTS = 4                # dout, valid, int_rst, int_rstb
 TIMEOUT_S = 600
+GATE_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")   # the cell models' functional view
 
 
 class BenchError(Exception):
@@ -80,20 +79,37 @@ def run(command, log, cwd, environment=None):
     return done.stdout
 
 
-def synthesise(work, kit):
-    """The netlist of this tree's RTL, by the project's synthesis script."""
+def setting():
+    """The run folder, the kit's cell library and its functional cell models."""
+    try:
+        work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        kit = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set")
+    work.mkdir(parents=True, exist_ok=True)
+    return work, kit, [kit / "verilog/primitives.v", kit / "verilog/sky130_fd_sc_hd.v"]
+
+
+def synthesise(work, kit, rtl=RTL, script_path=SYNTH_SCRIPT):
+    """The netlist of this tree's RTL, by the project's synthesis script.
+
+    The script reads rtl/NAME.sv and build/lib/tt.lib and writes
+    build/rtl/NAME.v, NAME being the RTL file's stem; its copy in work reads
+    this tree's RTL and writes work/NAME.v.
+    """
+    name = rtl.stem
     shutil.copyfile(kit / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib", work / "tt.lib")
-    script = SYNTH_SCRIPT.read_text()
-    moved = {"rtl/dsm_ctrl.sv": RTL, "build/lib/tt.lib": work / "tt.lib",
-             "build/rtl/dsm_ctrl.v": work / "dsm_ctrl.v"}
-    for old in SYNTH_PATHS:
+    script = script_path.read_text()
+    netlist = work / f"{name}.v"
+    moved = {f"rtl/{name}.sv": rtl, "build/lib/tt.lib": work / "tt.lib",
+             f"build/rtl/{name}.v": netlist}
+    for old, new in moved.items():
         if old not in script:
-            raise BenchError(f"{SYNTH_SCRIPT} no longer names {old}")
-        script = script.replace(old, str(moved[old]))
+            raise BenchError(f"{script_path} no longer names {old}")
+        script = script.replace(old, str(new))
     if re.search(r"(^|\s)(build|rtl)/", script, flags=re.M):
-        raise BenchError(f"{SYNTH_SCRIPT} names a path that the bench does not move")
+        raise BenchError(f"{script_path} names a path that the bench does not move")
     (work / "synth.ys").write_text(script)
-    netlist = work / "dsm_ctrl.v"
     netlist.unlink(missing_ok=True)
     # abc hangs where TERM is unset or dumb, or where TMPDIR is long
     environment = dict(os.environ, TERM="xterm", TMPDIR="/tmp")
@@ -104,46 +120,48 @@ def synthesise(work, kit):
     return netlist
 
 
-def simulate(work, name, sources, defines, figures):
+def simulate(work, name, sources, defines, figures, plusargs=()):
     """Compiles and runs one bench; its figures."""
     program = work / f"{name}.vvp"
     program.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", *defines, "-o", program, *sources], work / f"{name}_compile.log", work)
-    output = run(["vvp", "-n", program], work / f"{name}.log", work)
+    run(["iverilog", "-g2012", "-I", TB_INCLUDES, *defines, "-o", program, *sources], work / f"{name}_compile.log", work)
+    output = run(["vvp", "-n", program, *plusargs], work / f"{name}.log", work)
     return parse_figures(output, figures)
 
 
-def main():
-    try:
-        work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        kit = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set")
-    work.mkdir(parents=True, exist_ok=True)
-    cell_models = [kit / "verilog/primitives.v", kit / "verilog/sky130_fd_sc_hd.v"]
-    gate_defines = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+def report(runs, reset, outputs):
+    """Judges the runs and the reset test, then prints the totals.
 
-    netlist = synthesise(work, kit)
-    runs = {
-        "rtl": simulate(work, "rtl", [BENCH_TB, RTL], [], BENCH_FIGURES),
-        "gates": simulate(work, "gates", [BENCH_TB, netlist, *cell_models], gate_defines, BENCH_FIGURES),
-    }
-    reset = simulate(work, "reset", [RESET_TB, netlist, *cell_models], gate_defines, RESET_FIGURES)
-
+    runs maps a run's name to its failures and checks; reset holds the
+    reset test's unknown outputs before and after reset, of outputs in all.
+    """
     for name, figures in runs.items():
         if figures["checks"] == 0:
             raise BenchError(f"the {name} run made no check")
-    if reset["unknown_before_reset"] != RESET_OUTPUTS:
+    if reset["unknown_before_reset"] != outputs:
         raise BenchError(f"the reset test started with {reset['unknown_before_reset']} of "
-                         f"{RESET_OUTPUTS} outputs unknown, not from unknown states")
-    if reset["unknown_outputs"] > RESET_OUTPUTS:
-        raise BenchError(f"the reset test counted {reset['unknown_outputs']} unknown outputs of {RESET_OUTPUTS}")
+                         f"{outputs} outputs unknown, not from unknown states")
+    if reset["unknown_outputs"] > outputs:
+        raise BenchError(f"the reset test counted {reset['unknown_outputs']} unknown outputs of {outputs}")
 
     for name, figures in runs.items():
         print(f"{name}: {figures['failures']} failures in {figures['checks']} checks")
     print(f"failures = {sum(figures['failures'] for figures in runs.values())}")
     print(f"checks = {sum(figures['checks'] for figures in runs.values())}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
+
+
+def main():
+    work, kit, cell_models = setting()
+
+    netlist = synthesise(work, kit)
+    runs = {
+        "rtl": simulate(work, "rtl", [BENCH_TB, RTL], (), BENCH_FIGURES),
+        "gates": simulate(work, "gates", [BENCH_TB, netlist, *cell_models], GATE_DEFINES, BENCH_FIGURES),
+    }
+    reset = simulate(work, "reset", [RESET_TB, netlist, *cell_models], GATE_DEFINES, RESET_FIGURES)
+
+    report(runs, reset, RESET_OUTPUTS)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -73,18 +72,11 @@ def step_deck(devices):
 
 
 def spice(work, deck, log, where):
-    environment = dict(os.environ, ROOT=str(ROOT))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=work, env=environment,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (work / log).write_text(text)
-    if result.returncode != 0:
-        raise SystemExit(f"{where}: ngspice failed, see {work / log}")
+    """ngspice on a deck in work, its log checked; its output."""
     try:
-        blocks.check_log(text, f"{where}, see {work / log}")
+        return blocks.spice(work, where, deck, log)
     except RuntimeError as error:
         raise SystemExit(str(error))
-    return result.stdout
 
 
 def main():

@@ -7,7 +7,6 @@ import importlib.util
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -15,6 +14,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches import logic  # noqa: E402
 from model import loop, sinc3  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
@@ -32,9 +32,6 @@ TIMING_SCRIPT      = ROOT / "flow/corner_timing.tcl"
 ACTIVITY_TB        = ROOT / "tb/sinc3_activity_tb.sv"
 STAGES             = "sky130hd/sinc3/base"
 NUMBER             = flow.NUMBER
-
-# the paths of flow/sinc3/synth.ys that the copy moves into the work folder
-SYNTH_PATHS = ("rtl/sinc3.sv", "build/lib/tt.lib", "build/rtl/sinc3.v")
 
 # Power views
 # The kit has no fast view above 100 C, so ff_hot (1.89 V, 125 C) is read
@@ -127,29 +124,11 @@ def bench_counts(output):
 
 def synthesise(folder, kit):
     """The netlist of this tree's RTL, by the project's synthesis script."""
-    if not RTL.is_file():
-        raise ReportError(f"missing {RTL}")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib", folder / "tt.lib")
-    script = SYNTH_SCRIPT.read_text()
-    moved = {"rtl/sinc3.sv": RTL, "build/lib/tt.lib": folder / "tt.lib",
-             "build/rtl/sinc3.v": folder / "sinc3.v"}
-    for old in SYNTH_PATHS:
-        if old not in script:
-            raise ReportError(f"{SYNTH_SCRIPT} no longer names {old}")
-        script = script.replace(old, str(moved[old]))
-    if re.search(r"(^|\s)(build|rtl)/", script, flags=re.M):
-        raise ReportError(f"{SYNTH_SCRIPT} names a path that the bench does not move")
-    (folder / "synth.ys").write_text(script)
-
-    netlist = folder / "sinc3.v"
-    netlist.unlink(missing_ok=True)
-    environment = dict(os.environ, TERM="xterm", TMPDIR="/tmp")
-    flow.run_logged(["yosys", "-q", "-l", str(folder / "synth.log"), "-s", str(folder / "synth.ys")],
-                    folder / "yosys.log", environment)
-    if not netlist.is_file() or netlist.stat().st_size == 0:
-        raise ReportError(f"yosys wrote no netlist, see {folder / 'synth.log'}")
-    return netlist
+    try:
+        return logic.synthesise(folder, kit, RTL, SYNTH_SCRIPT)
+    except logic.BenchError as error:
+        raise ReportError(str(error))
 
 
 def prove_equivalent(work):
@@ -190,9 +169,10 @@ def record_activity(folder, netlist, kit):
     program, vcd = folder / "activity.vvp", folder / "sinc3.vcd"
     program.unlink(missing_ok=True)
     vcd.unlink(missing_ok=True)
-    flow.run_logged(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program),
-                     str(ACTIVITY_TB), str(netlist), str(kit / "verilog/primitives.v"),
-                     str(kit / "verilog/sky130_fd_sc_hd.v")], folder / "compile.log")
+    flow.run_logged(["iverilog", "-g2012", "-I", str(logic.TB_INCLUDES), *logic.GATE_DEFINES,
+                     "-o", str(program), str(ACTIVITY_TB), str(netlist),
+                     str(kit / "verilog/primitives.v"), str(kit / "verilog/sky130_fd_sc_hd.v")],
+                    folder / "compile.log")
     log = folder / "activity.log"
     flow.run_logged(["vvp", "-n", str(program), f"+inputs={inputs}", f"+vcd={vcd}",
                      f"+window_start={WINDOW_START}"], log)

@@ -13,18 +13,8 @@ module sinc3_activity_tb;
     logic       dout  = 1'b0;
     logic       valid = 1'b0;
     logic [1:0] ratio = 2'd0;
-    wire [25:0] word;
-    wire        word_valid;
 
-    sinc3 dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .dout       (dout),
-        .valid      (valid),
-        .ratio      (ratio),
-        .word       (word),
-        .word_valid (word_valid)
-    );
+    `include "sinc3_dut.svh"
 
     string   inputs_file, vcd_file;
     int      file, cycle, window_start, words;

@@ -23,18 +23,8 @@ module sinc3_reset_tb;
     logic        dout  = 1'b0;
     logic        valid = 1'b1;
     logic [1:0]  ratio = 2'd0;
-    wire  [25:0] word;
-    wire         word_valid;
 
-    sinc3 dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .dout       (dout),
-        .valid      (valid),
-        .ratio      (ratio),
-        .word       (word),
-        .word_valid (word_valid)
-    );
+    `include "sinc3_dut.svh"
 
     initial $timeformat(-9, 3, " ns", 0);
 

@@ -56,3 +56,33 @@ def test_duplicate_fails_in_both_orders():
             logic.parse_figures(extra + BENCH_OUTPUT, logic.BENCH_FIGURES)
         with pytest.raises(logic.BenchError, match="2 times"):
             logic.parse_figures(BENCH_OUTPUT + extra, logic.BENCH_FIGURES)
+
+
+# ------------------------------------------------------------------------------
+# Totals
+# ------------------------------------------------------------------------------
+
+RUNS = {"rtl": {"failures": 1, "checks": 10}, "gates": {"failures": 2, "checks": 10}}
+RESET = {"unknown_before_reset": 4, "unknown_outputs": 0}
+
+
+def test_totals_add_the_runs(capsys):
+    logic.report(RUNS, RESET, 4)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-3:] == ["failures = 3", "checks = 20", "unknown_outputs = 0"]
+
+
+def test_a_run_without_checks_fails():
+    with pytest.raises(logic.BenchError, match="gates run made no check"):
+        logic.report(dict(RUNS, gates={"failures": 0, "checks": 0}), RESET, 4)
+
+
+@pytest.mark.parametrize("before", [0, 3, 5])
+def test_a_reset_test_not_from_unknown_states_fails(before):
+    with pytest.raises(logic.BenchError, match="not from unknown states"):
+        logic.report(RUNS, dict(RESET, unknown_before_reset=before), 4)
+
+
+def test_more_unknown_outputs_than_outputs_fails():
+    with pytest.raises(logic.BenchError, match="5 unknown outputs of 4"):
+        logic.report(RUNS, dict(RESET, unknown_outputs=5), 4)

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 import pytest
 
+from benches import logic
 from benches import sinc3 as bench
 from model import sinc3 as model
 
@@ -37,27 +38,13 @@ unknown_outputs = 0
 # Figures
 # ------------------------------------------------------------------------------
 
+# The bench reads its figures with the logic bench's parser, whose missing,
+# garbled and repeated lines are tested in test_logic.py.
+
 def test_known_text_gives_known_figures():
-    assert bench.parse_figures(BENCH_OUTPUT, bench.BENCH_FIGURES) == {"failures": 2, "checks": 36449}
-    assert bench.parse_figures(RESET_OUTPUT, bench.RESET_FIGURES) == {
+    assert logic.parse_figures(BENCH_OUTPUT, bench.BENCH_FIGURES) == {"failures": 2, "checks": 36449}
+    assert logic.parse_figures(RESET_OUTPUT, bench.RESET_FIGURES) == {
         "unknown_before_reset": 27, "unknown_outputs": 0}
-
-
-@pytest.mark.parametrize("missing", ["failures = 2\n", "checks = 36449\n"])
-def test_missing_line_fails(missing):
-    with pytest.raises(bench.BenchError, match="no line"):
-        bench.parse_figures(BENCH_OUTPUT.replace(missing, ""), bench.BENCH_FIGURES)
-
-
-@pytest.mark.parametrize("garbled", ["checks = 36449x", "checks = -1", "checks = 1e4", "checks ="])
-def test_garbled_number_fails(garbled):
-    with pytest.raises(bench.BenchError, match="garbled"):
-        bench.parse_figures(BENCH_OUTPUT.replace("checks = 36449", garbled), bench.BENCH_FIGURES)
-
-
-def test_repeated_figure_fails():
-    with pytest.raises(bench.BenchError, match="2 times"):
-        bench.parse_figures(RESET_OUTPUT + "unknown_outputs = 0\n", bench.RESET_FIGURES)
 
 
 def test_unset_run_folder_fails(monkeypatch):
@@ -66,18 +53,17 @@ def test_unset_run_folder_fails(monkeypatch):
         bench.main()
 
 
-def test_script_with_an_unmoved_path_fails(tmp_path, monkeypatch):
+def test_script_with_an_unmoved_path_fails(tmp_path):
     kit = tmp_path / "kit"
     (kit / "lib").mkdir(parents=True)
     (kit / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib").write_text("library (tt) { }\n")
     script = bench.SYNTH_SCRIPT.read_text()
     for text, error in ((script.replace("rtl/sinc3.sv", "rtl/other.sv"), "no longer names"),
                         (script + "write_json build/rtl/sinc3.json\n", "does not move")):
-        changed = tmp_path / "synth.ys"
+        changed = tmp_path / "changed.ys"
         changed.write_text(text)
-        monkeypatch.setattr(bench, "SYNTH_SCRIPT", changed)
         with pytest.raises(bench.BenchError, match=error):
-            bench.synthesise(tmp_path, kit)
+            bench.synthesise(tmp_path, kit, bench.RTL, changed)
 
 
 # ------------------------------------------------------------------------------

@@ -2,13 +2,7 @@
 # corner_power.tcl : routed sinc3 power at one corner's library
 # ==============================================================================
 
-read_db   $::env(RESULTS_DIR)/6_final.odb
-foreach library $::env(CORNER_LIBS) {
-    read_liberty $library
-}
-read_sdc  $::env(RESULTS_DIR)/6_final.sdc
-read_spef $::env(RESULTS_DIR)/6_final.spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] ../corner_design.tcl]
 
 # Activity of the routed netlist in Icarus, a settled window
 read_vcd -scope sinc3_activity_tb/dut $::env(ACTIVITY_VCD)
