@@ -23,6 +23,7 @@ module dsm_ctrl_reset_tb;
     localparam real CHK  = 20.0;
     localparam int  RELEASE_CYCLE = 4;    // released a quarter cycle after this edge
     localparam int  LOOK_CYCLES   = 100;
+    localparam int  OUTPUTS       = 4;    // dout, valid, int_rst, int_rstb
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -48,10 +49,6 @@ module dsm_ctrl_reset_tb;
         return {$isunknown(dout), $isunknown(valid), $isunknown(int_rst), $isunknown(int_rstb)};
     endfunction
 
-    function automatic int ones(bit [3:0] v);
-        return v[0] + v[1] + v[2] + v[3];
-    endfunction
-
     task automatic look();
         bit [3:0] now;
         now = unknown_now();
@@ -72,21 +69,6 @@ module dsm_ctrl_reset_tb;
         end
     end
 
-    initial begin
-        bit [3:0] at_start;
-        #1.0 at_start = unknown_now();
-        #(0.25 * T - $realtime) rst_n = 1'b0;
-        #((RELEASE_CYCLE + 0.25) * T - $realtime) rst_n = 1'b1;
-        #4.0 look();
-        for (int n = RELEASE_CYCLE + 1; n <= RELEASE_CYCLE + LOOK_CYCLES; n++) begin
-            #(n * T + CHK - $realtime)       look();    // after the rise
-            #(n * T + F + CHK - $realtime)   look();    // after the fall
-            #((n + 1) * T - CHK - $realtime) look();    // before the next rise
-        end
-        if (looks != 3 * LOOK_CYCLES + 1) $fatal(1, "reset test made %0d looks", looks);
-        $display("unknown_before_reset = %0d", ones(at_start));
-        $display("unknown_outputs = %0d", ones(unknown_after));
-        $finish;
-    end
+    `include "reset_looks.svh"
 
 endmodule
