@@ -161,7 +161,8 @@ at ff_hot, tt and ss_cold. The noise bench now reads 9.27, 8.01 and
 11.05 uV at tt, ss_cold and ff_hot, with the sampled white term at 5.90,
 4.76 and 7.42 uV and the in-band term at 4.52, 4.51 and 4.58 uV
 (``signoff sim signoff/modulator.toml noise``, 2026-12-25, 09:01 to
-09:12 UTC, commit 07f412c). In band, the sources (three stacked 2/2
+09:12 UTC, and the same figures in the CI run of commit 119df17, 16:54 to
+17:27 UTC). In band, the sources (three stacked 2/2
 units) and the sinks now hold 39% and 34% of the noise at tt, and are the
 next terms to cut (datasheet, section 3.1).
 
@@ -179,7 +180,7 @@ devices in series, 18 in parallel, which keeps 216 um2 of gate for
 flicker), each sink 11 vbn units, and the vbn unit became 6/10 over a
 132 kohm resistor, used alike in the bias diode, in ota2's sinks and in
 the vbpc branch. The ratio is now 1.093 at tt and the common-mode error
-0.35 mV (the CI run of commit 5fbca00).
+0.35 mV (the CI run of commit 119df17, 2026-12-25, 16:54 to 17:27 UTC).
 
 1.14 Steered branch in the largest step
 ---------------------------------------
@@ -188,7 +189,7 @@ With the sinks at 1.09 times the tail, the ota1 bench's new row
 (ota1_branch_min, the lowest branch current over the integrating phase of
 the steady step, at least 10% of the tail) read 0 at tt and ss_cold and
 3.7% at ff_hot with 20 kohm sink resistors (2026-12-25, about 09:00 UTC),
-and 0, 0 and 1.8% with 12 kohm in the CI run of commit 5fbca00. The kick of the step drives one summing node to about
+and 0, 0 and 1.835% with 12 kohm in the CI run of commit 119df17. The kick of the step drives one summing node to about
 0.06 V and the other to 0.99 V within 10 ns. The tail node follows the low
 gate and its capacitance (about 1.2 pF, mostly the pair's own) discharges
 through the steered device, 60 uA at the peak and above the sink current
@@ -657,8 +658,13 @@ which signoff/pending had listed under a key that signoff does not read;
 the run of commit 47b5765, with the key mended, took 35 min 55 s beside the
 same record with the same figures and SIGNOFF OPEN, every bench about 30%
 slower (the agreement at ss_cold 1658 s against 1254 s). The run of
-5fbca00, the first with the decimator, took 36 min 48 s (datasheet,
-section 6.4).
+5fbca00, the first with the decimator, took 36 min 48 s on eight cores.
+Commits 07f412c, 1627601, ac4c80f, 47b5765, ac85281 and 5fbca00 were made
+in a session that a restart of the machine cut off; they were not kept,
+and their work landed as commits 225e22b to 2de5980, so runs named by them
+here stand as records of what was run then. The run of 119df17, with the
+same design and figures, took 33 min 17 s on seven cores while the
+transistor sine record ran on the eighth (datasheet, section 6.4).
 
 2.25 A conditional include and the kit's parameters
 ---------------------------------------------------

@@ -41,7 +41,7 @@ The ports of the IP are listed in the following table.
 
 The results below were printed by the sign-off run
 `signoff run signoff/modulator.toml` inside `.ci/run` on a fresh clone of
-commit 5fbca00, which ended on 2026-12-25 at 11:43 UTC, with the first
+commit 119df17, which ended on 2026-12-25 at 17:27 UTC, with the first
 integrator simulated from its extraction with the parallel fingers merged
 wherever a bench holds it. The datasheet (`doc/datasheet.rst`) gives the
 source of each figure, the loop model's parameters and error budget, the
@@ -120,9 +120,11 @@ The tests run as CI runs them with:
 `signoff/pending`. Longer runs outside CI are `make long-tt` (a 1344-cycle
 sine record at reltol=3e-4 and rshunt=1e12 on dsm_ctrl's kit cells, about
 2 h 15 min of CPU), `make sine-tt` (a -3 dBFS sine on bin 2 of a 4096-cycle
-record at tt at the long record's reltol on dsm_ctrl's RTL, set beside the
-model at the same tone with its noise off, 3 h 36 min of CPU on one
-core, refused so far for the time reversals of its RTL co-simulation), `make profile-tt` (the cost of a whole-circuit run and
+record at tt on dsm_ctrl's RTL at the transfer runs' reltol=1e-3, set
+beside the model at the same tone with its noise off; at the long record's
+3e-4 it took 3 h 36 min of CPU on one core and signoff refused it for the
+time reversals of its RTL co-simulation), `make profile-tt` (the cost of a
+whole-circuit run and
 its parts), `make bench-times` (the wall time of each bench run of the last
 sign-off run), `make crossings` (block benches at the corner crossings) and
 `make plots`
@@ -139,22 +141,28 @@ KLayout, Yosys, Icarus Verilog, OpenROAD with its flow scripts under
 under `$PDK_ROOT`, and Python 3 with NumPy, SciPy and pytest. `.ci/run`
 checks each of them first. `make plots` also needs Matplotlib.
 
-The run of section 2 (`.ci/run` on a fresh clone of commit 5fbca00, ending
-2026-12-25 at 11:43 UTC, on eight cores) took 36 min 48 s, over the 30
-minutes that CI aims at: the build and tests 72 s, integrator1's
-configuration 153 s, the modulator's sign-off 1983 s, of which the planted
-faults took 263 s. The decimator's bench and flow (9 s and 269 s) started
-only after the mismatch samples, 1447 s into the modulator's run, and so
-lengthened its end. The same analog design without the decimator took 28
-min 29 s (commit ac4c80f) and 35 min 55 s (commit 47b5765) with the
-transistor sine record beside it and the same figures (datasheet, section
-6.4). It holds fourteen
-whole-circuit runs of 198 cycles: the agreement at three corners on
-dsm_ctrl's kit cells, which also gives the decoded level and the power, and
-the transfer levels and eight offset samples on its RTL in d_cosim, which
-costs half as much CPU. `make bench-times` lists the wall time of every
-bench run (datasheet, section 6.4). Each whole-circuit run may take 90
-minutes, so that a slow machine does not fail CI by its clock alone. Earlier CI runs and their times are recorded in
+The run of section 2 (`.ci/run` on a fresh clone of commit 119df17,
+2026-12-25, 16:54 to 17:27 UTC, pinned to seven of the eight cores while
+the transistor sine record ran on the eighth) took 33 min 17 s, over the 30
+minutes that CI aims at (listed in `signoff/pending` as `ci_time`): the
+build and tests 76 s, integrator1's configuration 148 s, the modulator's
+sign-off 1773 s, of which the planted faults took 303 s. Its critical path
+is the agreement's three runs on dsm_ctrl's kit cells, which end 995 to
+1223 s into it; the mismatch samples and the decimator's flow, which wait
+for free cores, end at about 1460 s.
+At its peak the modulator's sign-off runs about 25 ngspice processes at
+once on the cores it has, since the model, agreement and transfer commands
+run their block runs and levels side by side beside signoff's own runs
+(15 GB of the 24 GB of memory in use at 17:01 UTC). The same analog design
+without the decimator took 28 min 29 s beside the sine record (commit
+ac4c80f, which a restart of the machine kept out of the history; design
+failures, section 2.24). It holds
+fourteen whole-circuit runs of 198 cycles: the agreement at three corners
+on dsm_ctrl's kit cells, which also gives the decoded level and the power,
+and the transfer levels and eight offset samples on its RTL in d_cosim,
+which costs half as much CPU. `make bench-times` lists the wall time of
+every bench run (datasheet, section 6.4). Each whole-circuit run may take
+90 minutes, so that a slow machine does not fail CI by its clock alone. Earlier CI runs and their times are recorded in
 design failures, section 2.24.
 
 ## 5. Open items
@@ -167,7 +175,8 @@ node discharges through the steered device while the kick moves the
 inputs), and the transistor-level record of the -3 dBFS sine beside the
 model (`make sine-tt`, datasheet section 6.5), whose one finished run
 signoff refused for 2047 time reversals of the RTL co-simulation at
-reltol=3e-4.
+reltol=3e-4, and CI's time, 33 min 17 s against the 30 minutes it aims at
+(section 4).
 
 ## 6. Repository
 
