@@ -762,3 +762,18 @@ signoff/pending under its bare name, which signoff does not read, so the
 CI run of ac4c80f ended SIGNOFF FAIL; pending rows of a check take the form
 modulator:spec:ROW.
 
+
+2.32 A plot left from the earlier design
+----------------------------------------
+
+The level error plot of the datasheet had been drawn from the transfer run
+before ota1 was resized, where the decoded levels at -0.7 and +0.7 FS read
+-0.69952 and +0.69952 FS, and was not drawn again after the resize, where
+they read -0.70048 and +0.70048 FS: the plot showed each error with the
+wrong sign while its caption named a later run. ``make plots`` on commit
+119df17 (2026-12-25, 17:29 to 17:47 UTC) drew every plot again from its
+own runs. The ota1 loop gain, noise, start-up, decimator and layout plots
+came out byte for byte the same; the level error and spectrum plots
+changed and were committed, and each caption now names the run of ``make
+plots`` that drew it. Plots are drawn again in ``make plots`` whenever a
+block changes.
