@@ -775,5 +775,5 @@ wrong sign while its caption named a later run. ``make plots`` on commit
 own runs. The ota1 loop gain, noise, start-up, decimator and layout plots
 came out byte for byte the same; the level error and spectrum plots
 changed and were committed, and each caption now names the run of ``make
-plots`` that drew it. Plots are drawn again in ``make plots`` whenever a
-block changes.
+plots`` that drew it. Fix: ``make plots`` runs after every change of a
+block, before the captions are written.
