@@ -664,7 +664,10 @@ in a session that a restart of the machine cut off; they were not kept,
 and their work landed as commits 225e22b to 2de5980, so runs named by them
 here stand as records of what was run then. The run of 119df17, with the
 same design and figures, took 33 min 17 s on seven cores while the
-transistor sine record ran on the eighth (datasheet, section 6.4).
+transistor sine record ran on the eighth, 148 s of it integrator1's
+configuration before the modulator's started. With the two run side by
+side, the run of 4f4672b took 30 min 25 s on the same seven cores beside
+the same record, still 25 s over the aim (datasheet, section 6.4).
 
 2.25 A conditional include and the kit's parameters
 ---------------------------------------------------

@@ -116,8 +116,8 @@ The tests run as CI runs them with:
     make test
 
 `.ci/run` installs what it uses, builds everything, runs `make test`, runs
-`signoff run` whole on each configuration in `signoff/` and prints
-`signoff/pending`. Longer runs outside CI are `make long-tt` (a 1344-cycle
+`signoff run` whole on each configuration in `signoff/`, side by side,
+prints each report whole in order and prints `signoff/pending`. Longer runs outside CI are `make long-tt` (a 1344-cycle
 sine record at reltol=3e-4 and rshunt=1e12 on dsm_ctrl's kit cells, about
 2 h 15 min of CPU), `make sine-tt` (a -3 dBFS sine on bin 2 of a 4096-cycle
 record at tt on dsm_ctrl's RTL at the transfer runs' reltol=1e-3, set
@@ -146,7 +146,12 @@ The run of section 2 (`.ci/run` on a fresh clone of commit 119df17,
 the transistor sine record ran on the eighth) took 33 min 17 s, over the 30
 minutes that CI aims at (listed in `signoff/pending` as `ci_time`): the
 build and tests 76 s, integrator1's configuration 148 s, the modulator's
-sign-off 1773 s, of which the planted faults took 303 s. Its critical path
+sign-off 1773 s, of which the planted faults took 303 s. CI now runs the
+two configurations side by side: on a fresh clone of commit 4f4672b
+(2026-12-25, 17:48 to 18:19 UTC, on the same seven cores beside the same
+record) it took 30 min 25 s with the same figures, integrator1's sign-off
+ending after 535 s and the modulator's after 1825 s, whose spec check took
+1487 s against 1470 s. Its critical path
 is the agreement's three runs on dsm_ctrl's kit cells, which end 995 to
 1223 s into it; the mismatch samples and the decimator's flow, which wait
 for free cores, end at about 1460 s.
@@ -175,8 +180,8 @@ node discharges through the steered device while the kick moves the
 inputs), and the transistor-level record of the -3 dBFS sine beside the
 model (`make sine-tt`, datasheet section 6.5), whose one finished run
 signoff refused for 2047 time reversals of the RTL co-simulation at
-reltol=3e-4, and CI's time, 33 min 17 s against the 30 minutes it aims at
-(section 4).
+reltol=3e-4, and CI's time, 30 min 25 s on seven cores against the 30 minutes it aims
+at (section 4).
 
 ## 6. Repository
 
