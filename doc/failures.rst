@@ -710,10 +710,13 @@ Each came about 1.8 ns after a falling clock edge, where dsm_ctrl registers
 dout, in about every second cycle: ngspice rejected a timepoint after
 d_cosim had already advanced Icarus, and stepped back about 5 ps, which
 Icarus can't follow. The transfer and offset runs on the same RTL, at
-reltol=1e-3, logged none in the CI runs. The record is not used, and no
-transistor figure of the sine stands in the datasheet. Fix, not yet run:
-the record at the transfer runs' reltol=1e-3, or with dsm_ctrl on its kit
-cells at about twice the CPU (section 2.24).
+reltol=1e-3, logged none in the CI runs. That record is not used. Fix:
+the record runs at the transfer runs' reltol=1e-3. Its first three starts
+at that setting (2026-12-25, from 12:54, 15:51 and 16:26 UTC) were cut off
+by restarts of the machine; the fourth, on a fresh clone of commit 2de5980,
+ran from 16:54 to 18:47 UTC (1 h 53 min of CPU) with no time reversal, and
+signoff accepted it. Its figures stand in the datasheet, section 6.5, and
+the distortion that it showed in section 2.33.
 
 2.28 Isolation cells in the decimator's netlist
 -----------------------------------------------
@@ -780,3 +783,22 @@ came out byte for byte the same; the level error and spectrum plots
 changed and were committed, and each caption now names the run of ``make
 plots`` that drew it. Fix: ``make plots`` runs after every change of a
 block, before the captions are written.
+
+2.33 A third harmonic in the transistor sine record
+---------------------------------------------------
+
+The transistor sine record at tt (``make sine-tt``, commit 2de5980,
+2026-12-25, 16:54 to 18:47 UTC) reads 80.89 dB against the model's 90.64 dB
+at the same tone with its noise off, 9.75 dB apart, and below the 84 dB of
+the SNDR row. Most of the gap is a third harmonic at -84.8 dBc that stands
+in both halves of the record, and the in-band floor beside it is raised
+(datasheet, section 6.5). Cause: not yet separated between the circuit (a
+nonlinearity that the model does not hold, such as ota1's gain over its
+swing or the input switches' resistance) and the solver at reltol=1e-3.
+Runs started: three scratch copies of the record's deck cut to 2118
+cycles, at reltol=5e-4, at 3e-4, and at 1e-3 with trtol=1 (2026-12-25,
+from 18:59 UTC, ngspice run directly in /tmp, outside signoff), to be set
+beside the first 2048 cycles of the record, whose third harmonic reads
+-89.9 dBc in a 2048-point Hann spectrum; at 5e-4 and 3e-4 ngspice logs time
+reversals of the RTL co-simulation again (section 2.27). Fix: not yet
+known; the transistor figure is listed in signoff/pending until it is.

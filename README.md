@@ -84,7 +84,13 @@ among them (92.24 dB as the power mean of 40 noise seeds, a figure of merit
 of 164.1 dB at 32.8 uW), and the four planted faults are caught. The one
 row missed is the project's own branch row, the lowest current of ota1's
 steered branch during the largest step, which stays listed in
-`signoff/pending` with its three attempts (section 5).
+`signoff/pending` with its three attempts (section 5). Outside CI, the
+transistor-level record of a -3 dBFS sine at tt (`make sine-tt`) reads
+80.89 dB with no thermal noise, 9.75 dB below the model at the same tone
+and below the 84 dB that the SNDR row holds the model to, so the model's
+SNDR figures above are not yet borne out on transistors; that record stays
+listed in `signoff/pending` until the cause of its third harmonic is known
+(section 5; datasheet, section 6.5).
 `signoff run signoff/integrator1.toml` ends SIGNOFF PASS, with no DRC
 error, an LVS match of integrator1 and ota1, its settling row met and the
 planted layout fault caught. The planted faults of the modulator's
@@ -121,10 +127,9 @@ prints each report whole in order and prints `signoff/pending`. Longer runs outs
 sine record at reltol=3e-4 and rshunt=1e12 on dsm_ctrl's kit cells, about
 2 h 15 min of CPU), `make sine-tt` (a -3 dBFS sine on bin 2 of a 4096-cycle
 record at tt on dsm_ctrl's RTL at the transfer runs' reltol=1e-3, set
-beside the model at the same tone with its noise off; at the long record's
-3e-4 it took 3 h 36 min of CPU on one core and signoff refused it for the
-time reversals of its RTL co-simulation), `make profile-tt` (the cost of a
-whole-circuit run and
+beside the model at the same tone with its noise off, 1 h 53 min of CPU on
+one core; it reads 80.89 dB against the model's 90.64 dB, datasheet section
+6.5), `make profile-tt` (the cost of a whole-circuit run and
 its parts), `make bench-times` (the wall time of each bench run of the last
 sign-off run), `make crossings` (block benches at the corner crossings) and
 `make plots`
@@ -177,10 +182,12 @@ prints: ota1's gain over its swing at 1.71 V and 125 C (65.8 and 63.6 dB
 against 70 dB after four attempts), the lowest branch current of ota1
 during the largest step (0% of the tail at tt against 10%, because the tail
 node discharges through the steered device while the kick moves the
-inputs), and the transistor-level record of the -3 dBFS sine beside the
-model (`make sine-tt`, datasheet section 6.5), whose one finished run
-signoff refused for 2047 time reversals of the RTL co-simulation at
-reltol=3e-4, and CI's time, 30 min 25 s on seven cores against the 30 minutes it aims
+inputs), the transistor-level record of the -3 dBFS sine at tt (`make
+sine-tt`, datasheet section 6.5), which reads 80.89 dB with no thermal
+noise, 9.75 dB below the model at the same tone and below the 84 dB that
+the SNDR row holds the model to, most of it a third harmonic at -84.8 dBc
+whose cause, the circuit or the solver at reltol=1e-3, is not yet
+separated, and CI's time, 30 min 25 s on seven cores against the 30 minutes it aims
 at (section 4).
 
 ## 6. Repository
