@@ -667,7 +667,9 @@ same design and figures, took 33 min 17 s on seven cores while the
 transistor sine record ran on the eighth, 148 s of it integrator1's
 configuration before the modulator's started. With the two run side by
 side, the run of 4f4672b took 30 min 25 s on the same seven cores beside
-the same record, still 25 s over the aim (datasheet, section 6.4).
+the same record, still 25 s over the aim (datasheet, section 6.4). The
+run of 641177d took 41 min 8 s on five cores beside three scratch sine
+records (section 2.33), with the same figures.
 
 2.25 A conditional include and the kit's parameters
 ---------------------------------------------------
