@@ -794,13 +794,15 @@ The transistor sine record at tt (``make sine-tt``, commit 2de5980,
 at the same tone with its noise off, 9.75 dB apart, and below the 84 dB of
 the SNDR row. Most of the gap is a third harmonic at -84.8 dBc that stands
 in both halves of the record, and the in-band floor beside it is raised
-(datasheet, section 6.5). Cause: not yet separated between the circuit (a
-nonlinearity that the model does not hold, such as ota1's gain over its
-swing or the input switches' resistance) and the solver at reltol=1e-3.
-Runs started: three scratch copies of the record's deck cut to 2118
-cycles, at reltol=5e-4, at 3e-4, and at 1e-3 with trtol=1 (2026-12-25,
-from 18:59 UTC, ngspice run directly in /tmp, outside signoff), to be set
-beside the first 2048 cycles of the record, whose third harmonic reads
--89.9 dBc in a 2048-point Hann spectrum; at 5e-4 and 3e-4 ngspice logs time
-reversals of the RTL co-simulation again (section 2.27). Fix: not yet
-known; the transistor figure is listed in signoff/pending until it is.
+(datasheet, section 6.5). Cause: the solver at reltol=1e-3, for the most
+part. Scratch copies of the deck cut to 2118 cycles and run with ngspice
+directly (2026-12-25, 18:58 to 20:54 UTC) read the third harmonic at
+-89.9, -97.2 and -105.6 dBc at reltol=1e-3, 5e-4 and 3e-4, the last
+within the spread of the model's (-112.9 and -101.0 dBc in the two halves
+of its record); at 1e-3 it reads -96.0 and -105.3 dBc at -6 and -9 dBFS.
+The records at 5e-4 and 3e-4 logged 803 and 998 time reversals of the RTL
+co-simulation (section 2.27), so signoff would refuse them. Fix, not yet
+run: the 4096-cycle record at reltol=3e-4 with dsm_ctrl on its kit cells,
+about 7 h of CPU on one core, longer than the rest of a session; until it
+has run, the transistor figure of the sine stays listed in
+signoff/pending.

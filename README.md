@@ -87,10 +87,13 @@ steered branch during the largest step, which stays listed in
 `signoff/pending` with its three attempts (section 5). Outside CI, the
 transistor-level record of a -3 dBFS sine at tt (`make sine-tt`) reads
 80.89 dB with no thermal noise, 9.75 dB below the model at the same tone
-and below the 84 dB that the SNDR row holds the model to, so the model's
-SNDR figures above are not yet borne out on transistors; that record stays
-listed in `signoff/pending` until the cause of its third harmonic is known
-(section 5; datasheet, section 6.5).
+and below the 84 dB that the SNDR row holds the model to. Most of the gap
+is a third harmonic left by the solver at reltol=1e-3: scratch records of
+2118 cycles at reltol=3e-4 read within the model's spread. A record at
+that setting that signoff accepts needs dsm_ctrl on its kit cells (about
+7 h of CPU) and has not run, so the model's SNDR figures above are not yet
+borne out by an accepted transistor record, and the sine stays listed in
+`signoff/pending` (section 5; datasheet, section 6.5).
 `signoff run signoff/integrator1.toml` ends SIGNOFF PASS, with no DRC
 error, an LVS match of integrator1 and ota1, its settling row met and the
 planted layout fault caught. The planted faults of the modulator's
@@ -128,8 +131,8 @@ sine record at reltol=3e-4 and rshunt=1e12 on dsm_ctrl's kit cells, about
 2 h 15 min of CPU), `make sine-tt` (a -3 dBFS sine on bin 2 of a 4096-cycle
 record at tt on dsm_ctrl's RTL at the transfer runs' reltol=1e-3, set
 beside the model at the same tone with its noise off, 1 h 53 min of CPU on
-one core; it reads 80.89 dB against the model's 90.64 dB, datasheet section
-6.5), `make profile-tt` (the cost of a whole-circuit run and
+one core; it reads 80.89 dB against the model's 90.64 dB, most of the gap
+the solver's at that reltol, datasheet section 6.5), `make profile-tt` (the cost of a whole-circuit run and
 its parts), `make bench-times` (the wall time of each bench run of the last
 sign-off run), `make crossings` (block benches at the corner crossings) and
 `make plots`
@@ -189,8 +192,10 @@ inputs), the transistor-level record of the -3 dBFS sine at tt (`make
 sine-tt`, datasheet section 6.5), which reads 80.89 dB with no thermal
 noise, 9.75 dB below the model at the same tone and below the 84 dB that
 the SNDR row holds the model to, most of it a third harmonic at -84.8 dBc
-whose cause, the circuit or the solver at reltol=1e-3, is not yet
-separated, and CI's time, 30 min 25 s on seven cores against the 30 minutes it aims
+that the solver leaves at reltol=1e-3 (scratch records at 3e-4 read within
+the model's spread, but signoff refuses RTL records at that setting, and
+the record on dsm_ctrl's kit cells, about 7 h of CPU, has not run), and
+CI's time, 30 min 25 s on seven cores against the 30 minutes it aims
 at (section 4).
 
 ## 6. Repository
