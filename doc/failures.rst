@@ -799,10 +799,11 @@ part. Scratch copies of the deck cut to 2118 cycles and run with ngspice
 directly (2026-12-25, 18:58 to 20:54 UTC) read the third harmonic at
 -89.9, -97.2 and -105.6 dBc at reltol=1e-3, 5e-4 and 3e-4, the last
 within the spread of the model's (-112.9 and -101.0 dBc in the two halves
-of its record); at 1e-3 it reads -96.0 and -105.3 dBc at -6 and -9 dBFS.
-The records at 5e-4 and 3e-4 logged 803 and 998 time reversals of the RTL
-co-simulation (section 2.27), so signoff would refuse them. Fix, not yet
-run: the 4096-cycle record at reltol=3e-4 with dsm_ctrl on its kit cells,
-about 7 h of CPU on one core, longer than the rest of a session; until it
-has run, the transistor figure of the sine stays listed in
+of its record), and -110.4 dBc at 1e-3 with trtol=1 (21:26 UTC); at 1e-3
+it reads -96.0 and -105.3 dBc at -6 and -9 dBFS. The records at 5e-4 and
+3e-4 logged 803 and 998 time reversals of the RTL co-simulation (section
+2.27), so signoff would refuse them; the one with trtol=1 logged none.
+Fix, not yet run: the 4096-cycle record at reltol=1e-3 with trtol=1, about
+4 h 50 min of CPU on one core, longer than the rest of a session; until
+it has run, the transistor figure of the sine stays listed in
 signoff/pending.

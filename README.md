@@ -89,9 +89,10 @@ transistor-level record of a -3 dBFS sine at tt (`make sine-tt`) reads
 80.89 dB with no thermal noise, 9.75 dB below the model at the same tone
 and below the 84 dB that the SNDR row holds the model to. Most of the gap
 is a third harmonic left by the solver at reltol=1e-3: scratch records of
-2118 cycles at reltol=3e-4 read within the model's spread. A record at
-that setting that signoff accepts needs dsm_ctrl on its kit cells (about
-7 h of CPU) and has not run, so the model's SNDR figures above are not yet
+2118 cycles at reltol=3e-4, or at 1e-3 with trtol=1, read within the
+model's spread. The whole record at 1e-3 with trtol=1, the setting at
+which the RTL co-simulation keeps up (about 4 h 50 min of CPU), has not
+run, so the model's SNDR figures above are not yet
 borne out by an accepted transistor record, and the sine stays listed in
 `signoff/pending` (section 5; datasheet, section 6.5).
 `signoff run signoff/integrator1.toml` ends SIGNOFF PASS, with no DRC
@@ -192,9 +193,9 @@ inputs), the transistor-level record of the -3 dBFS sine at tt (`make
 sine-tt`, datasheet section 6.5), which reads 80.89 dB with no thermal
 noise, 9.75 dB below the model at the same tone and below the 84 dB that
 the SNDR row holds the model to, most of it a third harmonic at -84.8 dBc
-that the solver leaves at reltol=1e-3 (scratch records at 3e-4 read within
-the model's spread, but signoff refuses RTL records at that setting, and
-the record on dsm_ctrl's kit cells, about 7 h of CPU, has not run), and
+that the solver leaves at reltol=1e-3 (scratch records at 3e-4, or at 1e-3
+with trtol=1, read within the model's spread; the whole record at the
+latter, about 4 h 50 min of CPU, has not run), and
 CI's time, 30 min 25 s on seven cores against the 30 minutes it aims
 at (section 4).
 
