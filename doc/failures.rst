@@ -669,7 +669,8 @@ configuration before the modulator's started. With the two run side by
 side, the run of 4f4672b took 30 min 25 s on the same seven cores beside
 the same record, still 25 s over the aim (datasheet, section 6.4). The
 run of 641177d took 41 min 8 s on five cores beside three scratch sine
-records (section 2.33), with the same figures.
+records (section 2.33), and the run of 7f713db 32 min 26 s on seven cores
+beside one, both with the same figures.
 
 2.25 A conditional include and the kit's parameters
 ---------------------------------------------------

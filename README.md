@@ -163,7 +163,9 @@ ending after 535 s and the modulator's after 1825 s, whose spec check took
 1487 s against 1470 s. The last run, on a fresh clone of commit 641177d
 (2026-12-25, 18:59 to 19:40 UTC, on five cores while three scratch sine
 records used the other three), took 41 min 8 s with the same figures,
-SIGNOFF PASS for integrator1 and SIGNOFF OPEN for the modulator. Its critical path
+SIGNOFF PASS for integrator1 and SIGNOFF OPEN for the modulator, and the
+run of commit 7f713db (20:56 to 21:29 UTC, on seven cores beside one
+scratch record) took 32 min 26 s with the same figures and verdicts. Its critical path
 is the agreement's three runs on dsm_ctrl's kit cells, which end 995 to
 1223 s into it; the mismatch samples and the decimator's flow, which wait
 for free cores, end at about 1460 s.
