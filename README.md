@@ -160,22 +160,18 @@ two configurations side by side: on a fresh clone of commit 4f4672b
 (2026-12-25, 17:48 to 18:19 UTC, on the same seven cores beside the same
 record) it took 30 min 25 s with the same figures, integrator1's sign-off
 ending after 535 s and the modulator's after 1825 s, whose spec check took
-1487 s against 1470 s. The last run, on a fresh clone of commit 641177d
-(2026-12-25, 18:59 to 19:40 UTC, on five cores while three scratch sine
-records used the other three), took 41 min 8 s with the same figures,
-SIGNOFF PASS for integrator1 and SIGNOFF OPEN for the modulator, and the
-run of commit 7f713db (20:56 to 21:29 UTC, on seven cores beside one
-scratch record) took 32 min 26 s with the same figures and verdicts. Its critical path
-is the agreement's three runs on dsm_ctrl's kit cells, which end 995 to
-1223 s into it; the mismatch samples and the decimator's flow, which wait
-for free cores, end at about 1460 s.
+1487 s against 1470 s. The last run after this change, on a fresh clone
+of commit 7f713db (2026-12-25, 20:56 to 21:29 UTC, on seven cores beside
+one scratch sine record), took 32 min 26 s with the same figures, SIGNOFF
+PASS for integrator1 and SIGNOFF OPEN for the modulator. In the run of
+119df17 the critical path was the agreement's three runs on dsm_ctrl's kit
+cells, which ended 995 to 1223 s into the modulator's sign-off; the
+mismatch samples and the decimator's flow, which wait
+for free cores, ended at about 1460 s.
 At its peak the modulator's sign-off runs about 25 ngspice processes at
 once on the cores it has, since the model, agreement and transfer commands
 run their block runs and levels side by side beside signoff's own runs
-(15 GB of the 24 GB of memory in use at 17:01 UTC). The same analog design
-without the decimator took 28 min 29 s beside the sine record (commit
-ac4c80f, which a restart of the machine kept out of the history; design
-failures, section 2.24). It holds
+(15 GB of the 24 GB of memory in use at 17:01 UTC). It holds
 fourteen whole-circuit runs of 198 cycles: the agreement at three corners
 on dsm_ctrl's kit cells, which also gives the decoded level and the power,
 and the transfer levels and eight offset samples on its RTL in d_cosim,
