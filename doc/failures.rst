@@ -808,3 +808,17 @@ Fix, not yet run: the 4096-cycle record at reltol=1e-3 with trtol=1, about
 4 h 50 min of CPU on one core, longer than the rest of a session; until
 it has run, the transistor figure of the sine stays listed in
 signoff/pending.
+
+2.34 Stale figures in the datasheet's characteristics table
+------------------------------------------------------------
+
+In 15 rows of the datasheet's table of electrical characteristics the tt
+cell still held the figure of the design before ota1 was resized, and the
+figures of the CI run of 119df17 stood one column to the right, so that
+each row's source was lost: the stretch SNDR read 89.80 dB at tt where the
+run gave 92.24 dB. The README's paragraph on ``make sim-tt`` and the
+datasheet's section 6.3 still gave the power of the earlier design, and
+the start-up row named no supply ramp. Cause: the rows were changed for
+the new run without the table being read against the README's results
+table. Fix: each row now holds the README's figures and source, and both
+tables are read row by row against each other whenever a run changes them.

@@ -62,7 +62,7 @@ listed in the following table.
 | ota1 common-mode phase margin, phase 2 / phase 1 | 60 deg | 86.7 / 82.9 | 86.6 / 82.8 | 86.9 / 83.7 | ota1 extracted |
 | ota2 phase margin, phase 2 / phase 1 | 60 deg | 84.6 / 79.7 | 84.8 / 79.7 | 85.0 / 80.5 | schematic |
 | ota2 common-mode phase margin, phase 2 / phase 1 | 60 deg | 82.6 / 75.0 | 82.4 / 73.7 | 83.1 / 76.5 | schematic |
-| Bias start-up after 1.71 V, modulator in reset as the load | 20 us | 7.17 us | 11.05 us | 4.05 us | integrator1 extracted |
+| Bias start-up after 1.71 V, 10 us supply ramp, modulator in reset as the load | 20 us | 7.17 us | 11.05 us | 4.05 us | integrator1 extracted |
 | Clock non-overlap gap | 2 ns | 2.81 ns | 3.78 ns | 2.43 ns | schematic |
 | Delayed-phase fall | 1 ns | 1.53 ns | 2.12 ns | 1.31 ns | schematic |
 | Offset spread at zero input, 8 mismatch samples | reported | 0.24% FS | | | integrator1 extracted |
@@ -117,9 +117,12 @@ its error (level_error_pct), the total power over the decoding window
 
     make sim-tt
 
-It took 11 min 52 s from a built tree on 2026-12-24, ending at 22:24 UTC, with three
-other simulations on the machine, and printed level_fs = 0.5,
-level_error_pct = 0 and power_uw = 26.371.
+It prints the tt figures of the agreement's record in section 2's table.
+In the sign-off run named there, that record read level_fs = 0.5
+(level_error_pct = 0), power_uw = 32.8 to three figures, gap_pct = 0 (the
+model's level less the transistors') and step_error_pct = 0.159. In that
+run the agreement's records at the three corners, beside the other
+benches, ended 995 to 1223 s into the modulator's sign-off (section 4).
 
 The tests run as CI runs them with:
 
