@@ -822,3 +822,20 @@ the start-up row named no supply ramp. Cause: the rows were changed for
 the new run without the table being read against the README's results
 table. Fix: each row now holds the README's figures and source, and both
 tables are read row by row against each other whenever a run changes them.
+
+2.35 The step bench past signoff's time-out in CI
+--------------------------------------------------
+
+The CI run on a fresh clone of commit 823209f (2026-12-26, 06:23 to 08:08
+UTC, 105 min 13 s on eight cores) ended SIGNOFF FAIL for integrator1: the
+step bench gave no value at any of the three corners, because none had
+finished within signoff's 30 minutes a run while the modulator's sign-off
+ran beside it. The modulator's sign-off ended SIGNOFF OPEN with the same
+rows open as before, after 6313 s. The machine was slow that day: the build
+and tests took 197 s against 76 s on commit 119df17, and the agreement's
+run at ff_hot took 66 minutes. The same step run at tt alone on one thread
+afterwards (``signoff sim signoff/integrator1.toml step --corner tt``,
+08:19 to 08:26 UTC) took 7 min 35 s of CPU and read 0.0657 mV, the figure
+of earlier runs. Cause: the step bench kept signoff's default time-out,
+which holds on a fast machine only. Fix: the step bench has 90 minutes a
+run (``minutes = 90``), as the whole-circuit benches have (section 2.13).

@@ -179,9 +179,10 @@ fourteen whole-circuit runs of 198 cycles: the agreement at three corners
 on dsm_ctrl's kit cells, which also gives the decoded level and the power,
 and the transfer levels and eight offset samples on its RTL in d_cosim,
 which costs half as much CPU. `make bench-times` lists the wall time of
-every bench run (datasheet, section 6.4). Each whole-circuit run may take
-90 minutes, so that a slow machine does not fail CI by its clock alone. Earlier CI runs and their times are recorded in
-design failures, section 2.24.
+every bench run (datasheet, section 6.4). Each whole-circuit run, and each
+run of integrator1's step bench, may take 90 minutes, so that a slow
+machine does not fail CI by its clock alone. Earlier CI runs and their
+times are recorded in design failures, sections 2.24 and 2.35.
 
 ## 5. Open items
 
