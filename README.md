@@ -120,9 +120,8 @@ its error (level_error_pct), the total power over the decoding window
 It prints the tt figures of the agreement's record in section 2's table.
 In the sign-off run named there, that record read level_fs = 0.5
 (level_error_pct = 0), power_uw = 32.8 to three figures, gap_pct = 0 (the
-model's level less the transistors') and step_error_pct = 0.159. In that
-run the agreement's records at the three corners, beside the other
-benches, ended 995 to 1223 s into the modulator's sign-off (section 4).
+model's level less the transistors') and step_error_pct = 0.159; section 4
+gives its time in that run.
 
 The tests run as CI runs them with:
 
@@ -198,8 +197,9 @@ the SNDR row holds the model to, most of it a third harmonic at -84.8 dBc
 that the solver leaves at reltol=1e-3 (scratch records at 3e-4, or at 1e-3
 with trtol=1, read within the model's spread; the whole record at the
 latter, about 4 h 50 min of CPU, has not run), and
-CI's time, 30 min 25 s on seven cores against the 30 minutes it aims
-at (section 4).
+CI's time, at best 30 min 25 s on seven cores (91 min 1 s in the last
+run, on a slow day) against the 30 minutes it aims
+at (section 4; design failures, section 2.35).
 
 ## 6. Repository
 
