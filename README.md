@@ -162,10 +162,10 @@ two configurations side by side: on a fresh clone of commit 4f4672b
 (2026-12-25, 17:48 to 18:19 UTC, on the same seven cores beside the same
 record) it took 30 min 25 s with the same figures, integrator1's sign-off
 ending after 535 s and the modulator's after 1825 s, whose spec check took
-1487 s against 1470 s. The last run after this change, on a fresh clone
-of commit 7f713db (2026-12-25, 20:56 to 21:29 UTC, on seven cores beside
-one scratch sine record), took 32 min 26 s with the same figures, SIGNOFF
-PASS for integrator1 and SIGNOFF OPEN for the modulator. In the run of
+1487 s against 1470 s. The last run, on a fresh clone of commit 1561d37
+(2026-12-26, 08:31 to 10:02 UTC, on eight cores on a slow day), took
+91 min 1 s with the same figures, SIGNOFF PASS for integrator1 and SIGNOFF
+OPEN for the modulator (design failures, section 2.35). In the run of
 119df17 the critical path was the agreement's three runs on dsm_ctrl's kit
 cells, which ended 995 to 1223 s into the modulator's sign-off; the
 mismatch samples and the decimator's flow, which wait
